@@ -1,0 +1,49 @@
+import os
+import sys
+
+import numpy as np
+
+from measure import MeasureError, compare_held, double_injection, phase_margin, print_figures, read_complex, run_dir
+from ngrun import run
+
+CASES = ["phase_load", "phase", "gap_load", "gap"]
+
+
+def margins(folder, voltage_file, current_file):
+    f, volts = read_complex(os.path.join(folder, voltage_file), [f"{side}{k}" for k in range(1, 5) for side in "xy"])
+    fi, currents = read_complex(os.path.join(folder, current_file), [f"iy{k}" for k in range(1, 5)])
+    if len(f) != len(fi) or np.any(f != fi):
+        raise MeasureError("voltage and current runs differ in frequency")
+    result = {}
+    for k, case in enumerate(CASES, 1):
+        iy = currents[f"iy{k}"]
+        result[case] = phase_margin(f, double_injection(volts[f"x{k}"], volts[f"y{k}"], 1 - iy, iy))
+    return result
+
+
+def main():
+    folder = run_dir()
+    run("loop_held.cir", "loop_held.sp", folder)
+    run("settled.cir", "settled.sp", folder)
+    differential = margins(folder, "loop_dv.dat", "loop_di.dat")
+    common = margins(folder, "loop_cv.dat", "loop_ci.dat")
+    figures = {"pm_deg": min(pm for pm, _ in differential.values()),
+               "cm_pm_deg": min(pm for pm, _ in common.values())}
+    for case in CASES:
+        figures[f"pm_{case}_deg"] = differential[case][0]
+        figures[f"ugf_{case}_mhz"] = differential[case][1] / 1e6
+        figures[f"cm_pm_{case}_deg"] = common[case][0]
+        figures[f"cm_ugf_{case}_mhz"] = common[case][1] / 1e6
+    worst, levels = compare_held(folder, "held_op.dat", "settled.dat")
+    figures.update(levels)
+    figures["op_delta_mv"] = worst
+    print_figures(figures)
+    if worst > 5.0:
+        sys.exit(f"loop: held operating point differs from the settled transient by {worst:.1f} mV")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"loop: {error}")

@@ -1,0 +1,330 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+FS = 10e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors are `names`, as {name: (t, v)}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    width = {len(row) for row in rows}
+    if width != {2 * len(names)}:
+        raise MeasureError(f"{path}: {sorted(width)} columns, expected {2 * len(names)}")
+    data = np.array(rows)
+    columns = {}
+    for index, name in enumerate(names):
+        t = data[:, 2 * index]
+        v = data[:, 2 * index + 1]
+        if not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+            raise MeasureError(f"{path}: {name} is not finite or not in time order")
+        columns[name] = (t, v)
+    return columns
+
+
+def sample(t, v, times):
+    times = np.asarray(times, dtype=float)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(f"sample times {times.min():.3e}..{times.max():.3e} outside the run {t[0]:.3e}..{t[-1]:.3e}")
+    return np.interp(times, t, v)
+
+
+def sample_times(first_edge, count, period=1 / FS, before=5e-9):
+    return first_edge + period * np.arange(count) - before
+
+
+# TONE
+
+def tone_figures(output, reference, tone_bin):
+    """Gain, fs/2-fin spur and SFDR of a coherent record, one sample a clock."""
+    output = np.asarray(output, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    count = len(output)
+    if count < 16 or len(reference) != count:
+        raise MeasureError(f"records of {count} and {len(reference)} samples")
+    if not 0 < tone_bin < count // 2:
+        raise MeasureError(f"tone bin {tone_bin} outside 1..{count // 2 - 1}")
+    spectrum = np.abs(np.fft.rfft(output)) / count
+    reference_spectrum = np.abs(np.fft.rfft(reference)) / count
+    tone = spectrum[tone_bin]
+    if tone <= 0 or reference_spectrum[tone_bin] <= 0:
+        raise MeasureError("no tone in the record")
+    image_bin = count // 2 - tone_bin
+    others = np.delete(spectrum, [0, tone_bin])
+    floor = 1e-30
+    return {
+        "gain_db": 20 * math.log10(tone / reference_spectrum[tone_bin]),
+        "spur_dbc": 20 * math.log10(tone / max(spectrum[image_bin], floor)),
+        "sfdr_db": 20 * math.log10(tone / max(others.max(), floor)),
+        "worst_bin": int(np.delete(np.arange(len(spectrum)), [0, tone_bin])[others.argmax()]),
+    }
+
+
+def worst_bin_rejection(output, supply, bins):
+    """Supply rejection in dB, the worst of the bins listed."""
+    output = np.asarray(output, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if len(output) != len(supply) or len(output) < 16:
+        raise MeasureError("records differ in length or are too short")
+    out_spectrum = np.abs(np.fft.rfft(output))
+    supply_spectrum = np.abs(np.fft.rfft(supply))
+    results = {}
+    for name, out_bin, supply_bin in bins:
+        if supply_spectrum[supply_bin] <= 0:
+            raise MeasureError(f"no supply tone in bin {supply_bin}")
+        results[name] = 20 * math.log10(supply_spectrum[supply_bin] / max(out_spectrum[out_bin], 1e-30))
+    return min(results.values()), results
+
+
+# STEP AND SETTLING
+
+def decay_corner_khz(samples, fs=FS):
+    """High-pass corner from a geometric decay y[n] = A p^n (plus a constant-free tail)."""
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) < 4:
+        raise MeasureError("too few samples for a decay fit")
+    if np.any(samples == 0) or np.any(np.sign(samples) != np.sign(samples[0])):
+        raise MeasureError("decay changes sign or reaches zero")
+    slope, _ = np.polyfit(np.arange(len(samples)), np.log(np.abs(samples)), 1)
+    if slope >= 0:
+        raise MeasureError("the record grows instead of decaying")
+    return -slope * fs / (2 * math.pi) / 1e3
+
+
+def settle_ns(t, v, start, end, tolerance=1e-3):
+    """Time from `start` until v stays within tolerance of its value at `end`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= start < end <= t[-1]):
+        raise MeasureError("settling window outside the record")
+    window = (t >= start) & (t <= end)
+    tw, vw = t[window], v[window]
+    final = vw[-1]
+    step = final - np.interp(start, t, v)
+    if abs(step) < 1e-6:
+        raise MeasureError("no step in the settling window")
+    outside = np.nonzero(np.abs(vw - final) > tolerance * abs(step))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(tw):
+        raise MeasureError("never settles inside the window")
+    return (tw[last + 1] - start) * 1e9
+
+
+# NOISE
+
+def ktc_uv(capacitance, temperature_k):
+    if capacitance <= 0 or temperature_k <= 0:
+        raise MeasureError("capacitance and temperature must be positive")
+    return math.sqrt(BOLTZMANN * temperature_k / capacitance) * 1e6
+
+
+def band_rms_gain(response, low, high, fs=FS, points=4000):
+    """rms gain of a sampled white sequence through response(z) into the band [low, high]."""
+    if not 0 <= low < high <= fs / 2:
+        raise MeasureError("band outside 0..fs/2")
+    f = np.linspace(low, high, points)
+    z = np.exp(2j * np.pi * f / fs)
+    power = np.abs(response(z)) ** 2
+    return math.sqrt(np.trapezoid(power, f) * 2 / fs)
+
+
+def noise_sum_uv(parts):
+    for name, value in parts.items():
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"noise part {name} is {value}")
+    return math.sqrt(sum(value ** 2 for value in parts.values()))
+
+
+def integrate_psd(f, density):
+    """rms from an output noise density in V/sqrt(Hz)."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("noise density not usable")
+    return math.sqrt(np.trapezoid(density ** 2, f))
+
+
+# NETLIST CAPACITORS
+
+def cmim_farad(width_um, length_um):
+    return 1.5e-15 * width_um * length_um + 40e-18 * 2 * (width_um + length_um)
+
+
+def _number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.strip().lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def subckt_capacitors(netlist, subckt):
+    """{(node, node): farad} of the cap_cmim instances in one subcircuit."""
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"{netlist}: no such file")
+    inside = False
+    found = False
+    caps = {}
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+                inside = found = True
+                continue
+            if inside and head.startswith(".ends"):
+                inside = False
+                continue
+            if inside and head.startswith("x") and "cap_cmim" in [w.lower() for w in words]:
+                params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+                try:
+                    farad = cmim_farad(_number(params["w"]) * 1e6, _number(params["l"]) * 1e6)
+                except (KeyError, ValueError):
+                    raise MeasureError(f"{netlist}: cap_cmim without a usable w and l: {line.strip()}")
+                key = tuple(sorted(words[1:3]))
+                caps[key] = caps.get(key, 0.0) + farad
+    if not found:
+        raise MeasureError(f"{netlist}: no subcircuit {subckt}")
+    return caps
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+# IDEAL CHARGE MODEL
+
+def sharing_response(z, ch, ci):
+    """x[n] = (CH v[n] + CI x[n-1]) / (CH + CI)"""
+    a = ch / (ch + ci)
+    return a / (1 - (1 - a) / z)
+
+
+def highpass_response(z, ci, cf, cd):
+    """(CF + CD) y[n] = CF y[n-1] + CI (x[n] - x[n-1])"""
+    p = cf / (cf + cd)
+    return ci / (cf + cd) * (1 - 1 / z) / (1 - p / z)
+
+
+def chain_response(z, ch, ci, cf, cd):
+    return sharing_response(z, ch, ci) * highpass_response(z, ci, cf, cd)
+
+
+def expected_corner_khz(cf, cd, fs=FS):
+    return fs * math.log((cf + cd) / cf) / (2 * math.pi) / 1e3
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder or not os.path.isdir(folder):
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass it as the first argument")
+    return folder
+
+
+# LOOP GAIN
+
+def read_complex(path, names):
+    """Read an ngspice wrdata file of complex vectors, as (f, {name: complex array})."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}")
+    if data.shape[1] != 3 * len(names) or len(data) < 2:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {3 * len(names)}")
+    f = data[:, 0]
+    return f, {name: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, name in enumerate(names)}
+
+
+def double_injection(vx, vy, ix, iy):
+    """Return ratio from a voltage and a current injection at one break point.
+
+    vx, vy: amplifier-side and network-side voltages with a series source (vx = vy + v).
+    ix, iy: currents from the injection node into the amplifier side and into the network side.
+    """
+    tv = -vy / vx
+    ti = iy / ix
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(f, loop):
+    """Phase margin in degrees and crossover in Hz of a return ratio that is positive at low frequency."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    if np.real(loop[0]) <= 0:
+        raise MeasureError("loop gain is not positive at low frequency (positive feedback or a sign error)")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("no crossover in the frequency range")
+    k = below[0]
+    phase = np.unwrap(np.angle(loop))
+    fraction = (math.log(magnitude[k - 1])) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(f[k - 1]) + fraction * (math.log(f[k]) - math.log(f[k - 1])))
+    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180 + math.degrees(phase_at), crossing
+
+
+# HELD OPERATING POINT AGAINST THE SETTLED TRANSIENT
+
+HELD_NODES = ["gp", "gn", "xp", "xn", "cmc", "outp", "outn"]
+
+
+def read_op(path, names):
+    """Values of an ngspice wrdata file written after `op`: one row, a (0, value) pair a vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 * len(names):
+        raise MeasureError(f"{path}: expected one row of {2 * len(names)} numbers")
+    try:
+        values = [float(word) for word in rows[0][1::2]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number row")
+    return dict(zip(names, values))
+
+
+def compare_held(folder, op_file, tran_file, first_edge=50.5e-9, edge=79):
+    """Largest difference in mV between the held .op and the settled transient at two period ends."""
+    held = read_op(os.path.join(folder, op_file), HELD_NODES)
+    settled = read_columns(os.path.join(folder, tran_file), HELD_NODES)
+    times = sample_times(first_edge + edge * 1e-7, 2)
+    levels = {}
+    worst = 0.0
+    for name in HELD_NODES:
+        t, v = settled[name]
+        transient = float(sample(t, v, times).mean())
+        levels[f"op_{name}_v"] = held[name]
+        levels[f"tran_{name}_v"] = transient
+        worst = max(worst, abs(held[name] - transient) * 1e3)
+    return worst, levels

@@ -1,0 +1,37 @@
+import os
+import subprocess
+
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def compose(body, name, folder):
+    """A deck from the corner's header, the cells' netlist and one body file of benches/."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    for label, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not os.path.isfile(path):
+            raise MeasureError(f"{label} does not name a file")
+    with open(os.path.join(ROOT, "benches", body)) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    deck = os.path.join(folder, name)
+    with open(deck, "w") as handle:
+        handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{text}")
+    return deck
+
+
+def run(body, name, folder, minutes=20):
+    deck = compose(body, name, folder)
+    log = os.path.join(folder, name.replace(".sp", ".log"))
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name}: ngspice ran past {minutes} minutes")
+    with open(log) as handle:
+        errors = [line.strip() for line in handle if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+    return log

@@ -1,0 +1,28 @@
+.include $ROOT/benches/held.inc
+
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* held phase p1 with the next-stage load; the loop is closed through 0 V sources
+xheld hi lo hi lo lo hi lo hi op on gpy gpx gny gnx cmy cmx vdd heldcore
+vgp gpx gpy 0
+vgn gnx gny 0
+vcm cmx cmy 0
+xloadp op 0 cap_cmim w=25.767u l=25.767u
+xloadn on 0 cap_cmim w=25.767u l=25.767u
+vtest test 0 dc 0 ac 1
+
+* The gap leaves hold and refresh plates with no DC path; 1 Tohm from every node lets the
+* operating point converge and moves nothing that matters.
+.option rshunt=1e12
+
+.control
+set num_threads=1
+op
+wrdata held_op.dat v(gpy) v(gny) v(xheld.xp) v(xheld.xn) v(cmy) v(op) v(on)
+noise v(op,on) vtest dec 20 1k 10g
+setplot noise1
+wrdata noise_psd.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,15 @@
+* psr: 20 mV, 1 MHz on the supply, no input tone, 160 clocks
+.include $ROOT/cells/rxfe.sp
+.include $ROOT/benches/rig.inc
+
+vdd vdd 0 sin({vdd} 20m 1e6)
+vinp sinp 0 0.2
+vinn sinn 0 0.2
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdd)
+tran 1n 16.06u
+wrdata psr.dat v(outp) v(outn) v(vdd)
+.endc
+.end

@@ -1,0 +1,15 @@
+* settle: full-scale differential step through the high-pass in its closed phase
+.include $ROOT/cells/rxfe.sp
+.include $ROOT/benches/rig.inc
+
+vdd vdd 0 {vdd}
+vinp sinp 0 pwl(0 0.1 3u 0.1 3.001u 0.3)
+vinn sinn 0 pwl(0 0.3 3u 0.3 3.001u 0.1)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.p1) v(xdut.p2)
+tran 0.1n 3.2u
+wrdata settle.dat v(outp) v(outn) v(xdut.p1) v(xdut.p2)
+.endc
+.end

@@ -1,0 +1,15 @@
+* tone: 1.015625 MHz at 0.4 Vpp differential, 256 clocks
+.include $ROOT/cells/rxfe.sp
+.include $ROOT/benches/rig.inc
+
+vdd vdd 0 {vdd}
+vinp sinp 0 sin(0.2 0.1 1.015625e6)
+vinn sinn 0 sin(0.2 -0.1 1.015625e6)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn)
+tran 1n 25.66u
+wrdata tone.dat v(outp) v(outn) v(inp) v(inn)
+.endc
+.end

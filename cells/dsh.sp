@@ -1,0 +1,145 @@
+.subckt dsh inp inn xp xn vcms p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+
+* HOLD CAPACITORS
+* 16 units of 250 fF make each CH 4 pF; top plates face the input and X, bottom plates vcms
+* the unit lines are typed out by scripts/units.py
+* CH AP
+xchap1 tap bap cap_cmim w=12.857u l=12.857u
+xchap2 tap bap cap_cmim w=12.857u l=12.857u
+xchap3 tap bap cap_cmim w=12.857u l=12.857u
+xchap4 tap bap cap_cmim w=12.857u l=12.857u
+xchap5 tap bap cap_cmim w=12.857u l=12.857u
+xchap6 tap bap cap_cmim w=12.857u l=12.857u
+xchap7 tap bap cap_cmim w=12.857u l=12.857u
+xchap8 tap bap cap_cmim w=12.857u l=12.857u
+xchap9 tap bap cap_cmim w=12.857u l=12.857u
+xchap10 tap bap cap_cmim w=12.857u l=12.857u
+xchap11 tap bap cap_cmim w=12.857u l=12.857u
+xchap12 tap bap cap_cmim w=12.857u l=12.857u
+xchap13 tap bap cap_cmim w=12.857u l=12.857u
+xchap14 tap bap cap_cmim w=12.857u l=12.857u
+xchap15 tap bap cap_cmim w=12.857u l=12.857u
+xchap16 tap bap cap_cmim w=12.857u l=12.857u
+* CH AN
+xchan1 tan ban cap_cmim w=12.857u l=12.857u
+xchan2 tan ban cap_cmim w=12.857u l=12.857u
+xchan3 tan ban cap_cmim w=12.857u l=12.857u
+xchan4 tan ban cap_cmim w=12.857u l=12.857u
+xchan5 tan ban cap_cmim w=12.857u l=12.857u
+xchan6 tan ban cap_cmim w=12.857u l=12.857u
+xchan7 tan ban cap_cmim w=12.857u l=12.857u
+xchan8 tan ban cap_cmim w=12.857u l=12.857u
+xchan9 tan ban cap_cmim w=12.857u l=12.857u
+xchan10 tan ban cap_cmim w=12.857u l=12.857u
+xchan11 tan ban cap_cmim w=12.857u l=12.857u
+xchan12 tan ban cap_cmim w=12.857u l=12.857u
+xchan13 tan ban cap_cmim w=12.857u l=12.857u
+xchan14 tan ban cap_cmim w=12.857u l=12.857u
+xchan15 tan ban cap_cmim w=12.857u l=12.857u
+xchan16 tan ban cap_cmim w=12.857u l=12.857u
+* CH BP
+xchbp1 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp2 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp3 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp4 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp5 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp6 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp7 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp8 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp9 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp10 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp11 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp12 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp13 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp14 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp15 tbp bbp cap_cmim w=12.857u l=12.857u
+xchbp16 tbp bbp cap_cmim w=12.857u l=12.857u
+* CH BN
+xchbn1 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn2 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn3 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn4 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn5 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn6 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn7 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn8 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn9 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn10 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn11 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn12 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn13 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn14 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn15 tbn bbn cap_cmim w=12.857u l=12.857u
+xchbn16 tbn bbn cap_cmim w=12.857u l=12.857u
+
+* PATH A: TRACKS IN P1, DRIVES X IN P2
+xtgap inp p1 tap p1b vdd vss dsh_tgin
+xtgan inn p1 tan p1b vdd vss dsh_tgin
+xbsap bap p1d vcms vss dsh_bottom
+xbsan ban p1d vcms vss dsh_bottom
+xbdap bap p1db vss dsh_dummy
+xbdan ban p1db vss dsh_dummy
+xbrap bap p2 vcms vss dsh_return
+xbran ban p2 vcms vss dsh_return
+xxap tap p2 xp p2b vdd vss dsh_tgx
+xxan tan p2 xn p2b vdd vss dsh_tgx
+
+* PATH B: TRACKS IN P2, DRIVES X IN P1
+xtgbp inp p2 tbp p2b vdd vss dsh_tgin
+xtgbn inn p2 tbn p2b vdd vss dsh_tgin
+xbsbp bbp p2d vcms vss dsh_bottom
+xbsbn bbn p2d vcms vss dsh_bottom
+xbdbp bbp p2db vss dsh_dummy
+xbdbn bbn p2db vss dsh_dummy
+xbrbp bbp p1 vcms vss dsh_return
+xbrbn bbn p1 vcms vss dsh_return
+xxbp tbp p1 xp p1b vdd vss dsh_tgx
+xxbn tbn p1 xn p1b vdd vss dsh_tgx
+
+* WIRING
+* wire estimate
+cwinp inp vss 40f
+cwinn inn vss 40f
+cwtap tap vss 15f
+cwtan tan vss 15f
+cwtbp tbp vss 15f
+cwtbn tbn vss 15f
+cwbap bap vss 15f
+cwban ban vss 15f
+cwbbp bbp vss 15f
+cwbbn bbn vss 15f
+
+.ends
+
+* INPUT SWITCH
+* NMOS 100 um: 32 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V, so that
+* (50 + 32 + 29) ohm x 4 pF stays under 0.5 ns; the PMOS is off at 0.2 V and cancels
+* the NMOS's clock feedthrough
+.subckt dsh_tgin a g b gb vdd vss
+xn a g b vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xp a gb b vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+.ends
+
+* BOTTOM-PLATE SAMPLING SWITCH
+* opens first and sets the sampling instant; 60 um gives 29 ohm at 0.2 V at ss_cold
+.subckt dsh_bottom a g b vss
+xn a g b vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+.ends
+
+* HALF-SIZE DUMMY
+* takes back the channel charge that the sampling switch releases
+.subckt dsh_dummy a g vss
+xn a g a vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+.ends
+
+* BOTTOM-PLATE RETURN SWITCH
+.subckt dsh_return a g b vss
+xn a g b vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+.ends
+
+* X SWITCH
+* 20 um: under 100 ohm near 0.2 V, small beside CH in series with CI
+.subckt dsh_tgx a g b gb vdd vss
+xn a g b vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xp a gb b vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+.ends

@@ -1,0 +1,219 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+N = 128
+TONE = 13
+IMAGE = N // 2 - TONE
+
+
+def tone(bin_, amplitude, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin_ * np.arange(N) / N + phase)
+
+
+# TONE
+
+def test_tone_gain_spur_sfdr():
+    reference = tone(TONE, 0.2)
+    output = tone(TONE, 0.1) + tone(IMAGE, 1e-4) + tone(39, 3e-4)
+    figures = measure.tone_figures(output, reference, TONE)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-6)
+    assert figures["spur_dbc"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["sfdr_db"] == pytest.approx(20 * math.log10(0.1 / 3e-4), abs=1e-6)
+    assert figures["worst_bin"] == 39
+
+
+def test_sfdr_takes_the_image_when_it_is_the_larger():
+    reference = tone(TONE, 0.2)
+    output = tone(TONE, 0.1) + tone(IMAGE, 3e-4) + tone(39, 1e-4)
+    figures = measure.tone_figures(output, reference, TONE)
+    assert figures["sfdr_db"] == pytest.approx(figures["spur_dbc"], abs=1e-9)
+    assert figures["worst_bin"] == IMAGE
+
+
+def test_tone_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        measure.tone_figures(tone(TONE, 0.1), tone(TONE, 0.1)[:-1], TONE)
+    with pytest.raises(MeasureError):
+        measure.tone_figures(np.zeros(N), np.zeros(N), TONE)
+    with pytest.raises(MeasureError):
+        measure.tone_figures(tone(TONE, 0.1), tone(TONE, 0.1), N // 2)
+
+
+def test_rejection_is_the_worst_bin_in_either_order():
+    supply = tone(10, 0.02)
+    first = tone(10, 2e-4) + tone(40, 2e-5)
+    second = tone(10, 2e-5) + tone(40, 2e-4)
+    bins = [("tone", 10, 10), ("image", 40, 10)]
+    worst_first, parts_first = measure.worst_bin_rejection(first, supply, bins)
+    worst_second, parts_second = measure.worst_bin_rejection(second, supply, bins)
+    assert worst_first == pytest.approx(40.0, abs=1e-6)
+    assert worst_second == pytest.approx(40.0, abs=1e-6)
+    assert parts_first["image"] == pytest.approx(60.0, abs=1e-6)
+    assert parts_second["tone"] == pytest.approx(60.0, abs=1e-6)
+
+
+# STEP AND SETTLING
+
+def test_decay_corner_matches_the_capacitor_ratio():
+    p = 14 / 15
+    samples = -0.05 * p ** np.arange(30)
+    expected = measure.expected_corner_khz(14.0, 1.0)
+    assert expected == pytest.approx(1e4 * math.log(15 / 14) / (2 * math.pi), rel=1e-12)
+    assert measure.decay_corner_khz(samples) == pytest.approx(expected, rel=1e-9)
+
+
+def test_decay_rejects_growth_and_sign_change():
+    with pytest.raises(MeasureError):
+        measure.decay_corner_khz(0.01 * 1.05 ** np.arange(20))
+    with pytest.raises(MeasureError):
+        measure.decay_corner_khz(np.cos(np.arange(20)))
+
+
+def test_settling_of_a_known_exponential():
+    tau = 2e-9
+    t = np.linspace(0, 200e-9, 200001)
+    start = 10e-9
+    for sign in (1, -1):
+        v = 0.3 + sign * 0.2 * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
+        assert measure.settle_ns(t, v, start, 190e-9) == pytest.approx(tau * math.log(1000) * 1e9, rel=2e-3)
+
+
+def test_settling_needs_a_step_inside_the_window():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where(t > 60e-9, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_ns(t, v, 70e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_ns(t, v, 70e-9, 200e-9)
+
+
+# NOISE
+
+def test_ktc_known_answer():
+    assert measure.ktc_uv(1e-12, 300) == pytest.approx(64.4, abs=0.05)
+    with pytest.raises(MeasureError):
+        measure.ktc_uv(0, 300)
+
+
+def test_noise_sum_and_bad_parts():
+    assert measure.noise_sum_uv({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        measure.noise_sum_uv({"a": float("nan")})
+    with pytest.raises(MeasureError):
+        measure.noise_sum_uv({"a": -1.0})
+
+
+def test_band_gain_of_white_noise():
+    assert measure.band_rms_gain(lambda z: np.ones_like(z), 0, 5e6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.band_rms_gain(lambda z: 2 * np.ones_like(z), 0, 1.25e6) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_integrated_density():
+    f = np.linspace(1e3, 1e6 + 1e3, 1001)
+    assert measure.integrate_psd(f, np.full_like(f, 10e-9)) == pytest.approx(10e-9 * 1e3, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.integrate_psd(f[::-1], np.full_like(f, 1e-9))
+
+
+# FILES
+
+def test_read_columns_and_its_failures(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" 0 1 0 2\n 1e-9 1.5 1e-9 2.5\n")
+    columns = measure.read_columns(str(good), ["a", "b"])
+    assert columns["b"][1].tolist() == [2.0, 2.5]
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(tmp_path / "missing.dat"), ["a"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" 0 1 0 2\n 1e-9 nan? 1e-9 2\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(garbled), ["a", "b"])
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(good), ["a", "b", "c"])
+
+
+def test_read_op_and_its_failures(tmp_path):
+    good = tmp_path / "op.dat"
+    good.write_text(" 0 0.25 0 0.55\n")
+    assert measure.read_op(str(good), ["g", "o"]) == {"g": 0.25, "o": 0.55}
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" 0 0.25\n 0 0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_op(str(bad), ["g"])
+
+
+def test_capacitors_from_a_netlist():
+    caps = measure.subckt_capacitors(os.path.join(HERE, "cases", "hpnet_caps.sp"), "hpnet")
+    unit = measure.cmim_farad(8.313, 8.313)
+    assert unit == pytest.approx(105e-15, rel=2e-3)
+    assert caps[("gp", "outn")] == pytest.approx(2 * unit)
+    assert caps[("d1pg", "d1po")] == pytest.approx(unit)
+    assert len(caps) == 2
+    with pytest.raises(MeasureError):
+        measure.subckt_capacitors(os.path.join(HERE, "cases", "hpnet_caps.sp"), "dsh")
+
+
+# LOOP GAIN
+
+def two_pole(f, gain=1000.0, first=1e5, second=100e6):
+    s = 2j * np.pi * f
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_double_injection_recovers_a_known_loop():
+    f = np.logspace(3, 10, 701)
+    forward = two_pole(f)
+    ratio = 0.3 / (1 + 2j * np.pi * f / 1e9)
+    true = forward / (1 + ratio)
+    vx = np.ones_like(f, dtype=complex)
+    vy = -(forward + ratio) * vx
+    iy = np.ones_like(f, dtype=complex)
+    ix = iy * ratio / (1 + forward)
+    assert np.allclose(measure.double_injection(vx, vy, ix, iy), true, rtol=1e-9)
+
+
+def test_phase_margin_of_two_poles():
+    f = np.logspace(3, 10, 7001)
+    loop = two_pole(f)
+    margin, crossing = measure.phase_margin(f, loop)
+    w = 2 * np.pi * np.logspace(6, 9, 300001)
+    magnitude = 1000 / np.sqrt((1 + (w / (2 * np.pi * 1e5)) ** 2) * (1 + (w / (2 * np.pi * 100e6)) ** 2))
+    wc = w[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - math.degrees(math.atan(wc / (2 * np.pi * 1e5)) + math.atan(wc / (2 * np.pi * 100e6)))
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert crossing == pytest.approx(wc / (2 * np.pi), rel=2e-3)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, -loop)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, loop / 1e4)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_double_injection_on_an_ngspice_loop(tmp_path):
+    deck = os.path.join(HERE, "cases", "loop_ideal.cir")
+    subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
+    f, volts = measure.read_complex(str(tmp_path / "loop_v.dat"), ["x", "y"])
+    _, currents = measure.read_complex(str(tmp_path / "loop_i.dat"), ["iy"])
+    iy = currents["iy"]
+    loop = measure.double_injection(volts["x"], volts["y"], 1 - iy, iy)
+    s = 2j * np.pi * f
+    zo = 1 / (1 / 1e6 + s * 1e-12)
+    pole = 1 / (1 + s * 1e3 * (1e-12 + 1e-12 * 2.5 / 3.5))
+    exact = 1e-3 * zo * pole * 1e-12 / 3.5e-12
+    useful = np.abs(exact) > 1e-3
+    assert np.allclose(loop[useful], exact[useful], rtol=1e-3)
+    margin, _ = measure.phase_margin(f, loop)
+    exact_margin, _ = measure.phase_margin(f, exact)
+    assert margin == pytest.approx(exact_margin, abs=0.2)

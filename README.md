@@ -1,0 +1,85 @@
+# rxfe: DC-blocking receive front end on IHP SG13G2
+
+rxfe is a fully differential DC-blocking front end for a receiver whose digital baseband
+shares its die and its 1.2 V supply. A bottom-plate double sample-and-hold (DSH) takes the
+continuous input on two hold capacitors in turn, and a switched-capacitor first-order
+high-pass section follows it. The output is always taken from a capacitor that the input
+has released, so both static through-paths have zero gain and the high-pass sees a true
+staircase. The figure that matters most is the spur at fs/2 - fin, which only the mismatch
+between the even and odd paths can make.
+
+Every block is hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and
+rppd resistors. The phase divider is made of the kit's standard cells.
+
+```
+          +--------------------- dsh ---------------------+     +------------ hpnet + ota + cmfb ------------+
+ inp/inn  | TG --+-- CH_A (tracks in p1, drives X in p2)  |  X  |  CI        CF                              |
+ --Rs---->|      |                                        |---->|--||--+----||----+                          |
+          | TG --+-- CH_B (tracks in p2, drives X in p1)  |     |      |  CD1 (p1) |  ota --> outp/outn        |
+          | bottom plates on vcms, opened first (p1d/p2d) |     |      |  CD2 (p2) |  cmfb (two refresh sets)  |
+          +-----------------------------------------------+     +------+-----------+---------------------------+
+ clk --> ctrl (divide by two, synchronised reset) --ph--> clkgen --> p1 p1d p2 p2d and complements
+ iref --> bias --> vbp vbpc vbnc vbn vbcm, vcms vcmi vcmo
+```
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| inp, inn | input | 0.20 V common mode, 0.4 Vpp differential | signal, driven through 50 ohm a side in the testbenches |
+| outp, outn | output | 0.55 V common mode | held output; the next stage samples it 5 ns before each rising clk edge |
+| clk | input | 0 to vdd, 10 MHz, equal phases | master clock; one output sample a period |
+| rst_n | input | 0 to vdd | synchronised reset; the phases keep running while it is low |
+| iref | input | 10 uA into the pin | bias reference current |
+| vdd, vss | supply | 1.08 to 1.32 V | shared with the digital baseband |
+
+## Default conditions
+
+| item | value |
+|---|---|
+| corner | tt, 1.2 V, 27 C |
+| input | 1.015625 MHz, 0.4 Vpp differential, 50 ohm a side, 0.20 V common mode |
+| clock | 10 MHz, 1 ns edges, through 50 ohm |
+| load | 1 pF cap_cmim a side (the next stage's sampling capacitor) |
+| reference | 10 uA from a source with 10 Mohm in parallel |
+
+## Results
+
+Every figure comes from the schematic (no layout is drawn yet), from
+`signoff sim signoff/rxfe.toml BENCH --corner tt`, except where a row says otherwise.
+"Met" means met at tt only; the other corners are not yet closed, and every row that is not
+yet met at every corner stands in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Commands
+
+The main job, the tone bench at the typical corner, printing gain, spur and SFDR:
+
+    make tone
+
+The tests (the measurement code's unit tests, then `signoff run` on every configuration in
+`signoff/`):
+
+    make test
+
+Other corners are run with `make tone CORNER=ss_cold`, and the switch sweep of the switches'
+on-resistance against level with `make sweep`.
+
+## Tools
+
+The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy (pytest
+and matplotlib are installed by `.ci/run`), and `signoff`, the sign-off command that the
+machine provides. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list in
+`signoff/pending`, which CI prints.
+
+The limits are a copy of the locked specification rows in `signoff/rxfe.limits.toml`, made
+with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
+
+## Documents
+
+- `doc/design_review.rst`: the review findings and the test or run that covers each.
+- `doc/design.md`: design notes, sizes and levels, including the switch sweep.
+- `doc/cpu.md`: simulation time per clock and of the sign-off run.
+- `doc/notes/`: one short note for each design failure met, with its cause and fix.
