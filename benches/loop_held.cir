@@ -49,10 +49,6 @@ idp4 0 gpx4 dc 0 ac {di/2}
 idn4 0 gnx4 dc 0 ac {-di/2}
 icm4 0 cmx4 dc 0 ac {ci}
 
-* The gap leaves hold and refresh plates with no DC path; 1 Tohm from every node lets the
-* operating point converge and moves nothing that matters.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 

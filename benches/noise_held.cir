@@ -13,10 +13,6 @@ xloadp op 0 cap_cmim w=25.767u l=25.767u
 xloadn on 0 cap_cmim w=25.767u l=25.767u
 vtest test 0 dc 0 ac 1
 
-* The gap leaves hold and refresh plates with no DC path; 1 Tohm from every node lets the
-* operating point converge and moves nothing that matters.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 op

@@ -88,8 +88,10 @@ synchroniser flops and released through two of them. ph has no clear, so it keep
 under reset, and the damping and the CMFB keep running. The cycle after release loads ph
 with 1, which makes path A the next to track.
 
-`clkgen` makes a pulse that is low for about 3 ns after every rising clk edge. The
-bottom-plate phases p1d and p2d are NANDs of that pulse with the delayed ph and its
-complement, through identical gates on one shared net, so both sampling instants come from
-clk and the divider's clk-to-Q never reaches them. The top-plate phases follow one advance
-later (0.86 to 1.38 ns). The gap between phases is 2.26 to 3.43 ns at the four corners.
+`clkgen` makes a pulse that is low for about 3 ns after every rising clk edge, timed by a
+weak NMOS that discharges a 170 fF cap_cmim. The bottom-plate phases p1d and p2d are NOR
+gates of that pulse with the delayed ph and its complement, identical and on one shared
+net, so both sampling instants come from clk and the divider's clk-to-Q never reaches them.
+The top-plate phases follow one advance later (0.93 to 1.83 ns over the corners) and the gap
+between the phases is 2.07 to 4.41 ns (`clkgen` bench, schematic). The block has 62
+transistors.

@@ -13,8 +13,8 @@ opposite output plus vcmi - vcmo from the damping capacitors' reset. A first cut
 virtual grounds straight to vcmi, which missed the settled transient by 10 mV because the
 output common mode sits 10 mV above vcmo at tt. In the gap state every hold and refresh plate floats, and the operating point then
 failed to converge (gmin and source stepping both failed, and ngspice fell back to a
-transient operating point at the wrong levels). `.option rshunt=1e12` in the held decks
-fixes the convergence.
+transient operating point at the wrong levels). 1 Tohm from every node to ground (`rshunt=1e12`, which the
+configuration sets for every simulation) fixes the convergence and moves nothing that matters.
 
 The settled transient that the held point is compared with first ran 3 us, during which the
 input common mode was still decaying from a 40 mV start-up kick (time constant about 3 us),
