@@ -18,8 +18,9 @@ egp gdcp 0 value={v(outn) + v(vcmi) - v(vcmo)}
 egn gdcn 0 value={v(outp) + v(vcmi) - v(vcmo)}
 ldcgp gdcp gpy 1meg
 ldcgn gdcn gny 1meg
-ldcxp xp vcms 1meg
-ldcxn xn vcms 1meg
+* X carries the sampled input level, not vcms, because the released CH keeps the input minus vcms
+ldcxp xp inp 1meg
+ldcxn xn inn 1meg
 * the CMFB's own DC relation, cmc = out_cm + vbcm - vcmo, through the same kind of choke
 ecm cmdc 0 value={(v(outp)+v(outn))/2 + v(vbcm) - v(vcmo)}
 ldccm cmdc cmy 1meg

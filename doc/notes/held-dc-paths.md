@@ -9,7 +9,10 @@ nodes within a few mV puts the DC pole far above 1 kHz.
 Fix: the DC paths are 1 MH chokes, which are open above 1 kHz and hold the level exactly at
 DC. Each node follows the DC relation that the switched capacitors give it in operation:
 cmc = out_cm + vbcm - vcmo from the CMFB's refresh, and each virtual ground equals the
-opposite output plus vcmi - vcmo from the damping capacitors' reset. A first cut tied the
+opposite output plus vcmi - vcmo from the damping capacitors' reset, and X equals the input
+level that the hold capacitors sampled. A first cut tied X to vcms, which missed the
+settled transient by 12.7 mV at ss_cold, where vcms sits at 0.21 V against a 0.20 V input
+common mode. A first cut tied the
 virtual grounds straight to vcmi, which missed the settled transient by 10 mV because the
 output common mode sits 10 mV above vcmo at tt. In the gap state every hold and refresh plate floats, and the operating point then
 failed to converge (gmin and source stepping both failed, and ngspice fell back to a
