@@ -18,9 +18,13 @@ egp gdcp 0 value={v(outn) + v(vcmi) - v(vcmo)}
 egn gdcn 0 value={v(outp) + v(vcmi) - v(vcmo)}
 ldcgp gdcp gpy 1meg
 ldcgn gdcn gny 1meg
-* X carries the sampled input level, not vcms, because the released CH keeps the input minus vcms
-ldcxp xp inp 1meg
-ldcxn xn inn 1meg
+* X follows the sampled input level less the sampling switches' charge injection, a level it
+* has no DC relation for; it is held at the level of the settled transient (xlevel). Held at
+* exactly the input level, the operating point does not converge (an off switch with no
+* voltage across it).
+vxdc xdc 0 {xlevel}
+ldcxp xp xdc 1meg
+ldcxn xn xdc 1meg
 * the CMFB's own DC relation, cmc = out_cm + vbcm - vcmo, through the same kind of choke
 ecm cmdc 0 value={(v(outp)+v(outn))/2 + v(vbcm) - v(vcmo)}
 ldccm cmdc cmy 1meg

@@ -49,6 +49,10 @@ idp4 0 gpx4 dc 0 ac {di/2}
 idn4 0 gnx4 dc 0 ac {-di/2}
 icm4 0 cmx4 dc 0 ac {ci}
 
+* The four held copies together did not reach an operating point at tt with the configuration's
+* 1 Tohm shunts; 1 Gohm from every node does, and puts its poles below 100 Hz.
+.option rshunt=1e9
+
 .control
 set num_threads=1
 

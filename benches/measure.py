@@ -314,6 +314,13 @@ def read_op(path, names):
     return dict(zip(names, values))
 
 
+def settled_level(folder, tran_file, name, first_edge=50.5e-9, edge=79):
+    """Mean of one node of the settled transient over the two period ends that compare_held uses."""
+    settled = read_columns(os.path.join(folder, tran_file), HELD_NODES)
+    t, v = settled[name]
+    return float(sample(t, v, sample_times(first_edge + edge * 1e-7, 2)).mean())
+
+
 def compare_held(folder, op_file, tran_file, first_edge=50.5e-9, edge=79):
     """Largest difference in mV between the held .op and the settled transient at two period ends."""
     held = read_op(os.path.join(folder, op_file), HELD_NODES)

@@ -6,8 +6,8 @@ from measure import MeasureError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def compose(body, name, folder):
-    """A deck from the corner's header, the cells' netlist and one body file of benches/."""
+def compose(body, name, folder, params=None):
+    """A deck from the corner's header, the cells' netlist, parameters and one body file of benches/."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     for label, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
@@ -16,13 +16,14 @@ def compose(body, name, folder):
     with open(os.path.join(ROOT, "benches", body)) as handle:
         text = handle.read().replace("$ROOT", ROOT)
     deck = os.path.join(folder, name)
+    lines = "".join(f".param {key}={value:.6g}\n" for key, value in (params or {}).items())
     with open(deck, "w") as handle:
-        handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{text}")
+        handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{lines}{text}")
     return deck
 
 
-def run(body, name, folder, minutes=20):
-    deck = compose(body, name, folder)
+def run(body, name, folder, minutes=20, params=None):
+    deck = compose(body, name, folder, params)
     log = os.path.join(folder, name.replace(".sp", ".log"))
     with open(log, "w") as handle:
         try:

@@ -45,12 +45,31 @@ rppd resistors. The phase divider is made of the kit's standard cells.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), from
-`signoff sim signoff/rxfe.toml BENCH --corner tt`, except where a row says otherwise.
-"Met" means met at tt only; the other corners are not yet closed, and every row that is not
-yet met at every corner stands in `signoff/pending`.
+| row | limit | tt | worst of the four corners | met |
+|---|---|---|---|---|
+| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 78.7 | 73.6 (ff_hot, seed 3) | yes, stretch too |
+| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 54.4 | 53.7 (ss_hot, seed 2) | yes, stretch too |
+| high-pass corner against the capacitor ratio (%) | -10 to 10 | 3.05 | 3.88 (ss_cold) | yes |
+| OTA settling to 0.1 % (ns) | at most 35 | 13.6 | 17.0 (ss_hot) | yes |
+| SFDR (dB) | at least 60 | 76.5 | 64.9 (ss_hot) | yes |
+| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 164.8 | 208.6 (ff_hot) | yes |
+| power (mW) | at most 2.4, at tt | 1.13 | | yes |
+| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.22 | | yes |
+| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.22 | 0.26 (ss_cold) | yes |
+| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 82.0 | 81.8 (ss_cold) | yes |
+| common-mode loop phase margin, the same four states (deg) | at least 45 | 87.3 | 87.3 (tt) | yes |
+| start-up of bias and output common mode (us) | at most 5 | 2.9 | 3.8 (ss_hot) | yes |
+| model against transistors (dB) | -0.2 to 0.2 | | | not built |
+| logic bench failures | 0 | | | not built |
+| flow setup and hold slack (ns), routing violations | at least 0, 0 | | | not built |
 
-RESULTS_TABLE
+Every figure above except the two phase margins comes from one whole run of
+`signoff run signoff/rxfe.toml` (schematic, all four corners, the fixed-seed mismatch run
+where the row has one). The phase margins come from `signoff sim signoff/rxfe.toml loop`
+at each corner after the held benches' DC path for X and the loop bench's shunts were
+changed, because in the whole run the loop bench's operating point did not converge at tt
+(`doc/notes/held-dc-paths.md`). The spur row
+is judged on the schematic because the layout of dsh is not drawn yet.
 
 ## Commands
 

@@ -95,3 +95,15 @@ net, so both sampling instants come from clk and the divider's clk-to-Q never re
 The top-plate phases follow one advance later (0.93 to 1.83 ns over the corners) and the gap
 between the phases is 2.07 to 4.41 ns (`clkgen` bench, schematic). The block has 62
 transistors.
+
+## Known weaknesses
+
+- With the fixed-seed mismatch at tt, the largest spur of some seeds is not a harmonic but
+  a tone at fs/2 (SFDR down to 51.9 dB against 76.5 dB nominal, `signoff sim` of the tone
+  bench at tt, schematic). It is the difference of the two paths' offsets, from
+  charge-injection mismatch of the sampling switches and CH mismatch against the difference
+  between the input common mode and vcms. The SFDR row is judged without mismatch, and the
+  fs/2 - fin spur row is met (78.7 dBc at worst), so no row catches it yet.
+- The input common mode recovers with a time constant of about 3.5 us after start-up
+  (`doc/notes/input-common-mode.md`).
+- A whole-chain transient costs about 2.5 to 3 s a clock on this machine (`doc/cpu.md`).
