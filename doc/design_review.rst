@@ -43,9 +43,10 @@ First review
      - Loop and noise benches with held switches leave the virtual ground, X and cmc without
        a DC path, so the operating point is set by leakage.
      - Bench-only DC paths as 1 MH chokes (resistors large enough to keep the poles below
-       1 kHz let leakage move the nodes by tens of mV), and the CMFB's own DC relation for
-       cmc. The benches print the held operating point beside a settled transient at the
-       same corner and fail above 5 mV.
+       1 kHz let leakage move the nodes by tens of mV). cmc and the virtual grounds follow
+       the DC relations that the CMFB refresh and the damping reset give them; X, which has
+       none, is held at the level of the settled transient. The benches print the held
+       operating point beside a settled transient at the same corner and fail above 5 mV.
      - ``loop`` and ``noise`` benches (``op_delta_mv``).
    * - DR4
      - serious

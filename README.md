@@ -8,8 +8,9 @@ has released, so both static through-paths have zero gain and the high-pass sees
 staircase. The figure that matters most is the spur at fs/2 - fin, which only the mismatch
 between the even and odd paths can make.
 
-Every block is hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and
-rppd resistors. The phase divider is made of the kit's standard cells.
+Every block is a SPICE subcircuit written by hand on the kit's sg13_lv MOS devices, cap_cmim
+capacitors and rppd resistors, except the regular unit-capacitor arrays of dsh and hpnet,
+which `scripts/units.py` types out. The phase divider is made of the kit's standard cells.
 
 ```
           +--------------------- dsh ---------------------+     +------------ hpnet + ota + cmfb ------------+
