@@ -53,7 +53,7 @@ which `scripts/units.py` types out. The phase divider is made of the kit's stand
 | high-pass corner against the capacitor ratio (%) | -10 to 10 | 3.05 | 3.88 (ss_cold) | yes |
 | OTA settling to 0.1 % (ns) | at most 35 | 13.6 | 17.0 (ss_hot) | yes |
 | SFDR (dB) | at least 60 | 76.5 | 64.9 (ss_hot) | yes |
-| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 164.8 | 208.6 (ff_hot) | yes |
+| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 164.8 | 208.4 (ff_hot) | yes |
 | power (mW) | at most 2.4, at tt | 1.13 | | yes |
 | gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.22 | | yes |
 | gain at 1.015625 MHz (dB), function | -1 to 1 | 0.22 | 0.26 (ss_cold) | yes |
@@ -64,13 +64,10 @@ which `scripts/units.py` types out. The phase divider is made of the kit's stand
 | logic bench failures | 0 | | | not built |
 | flow setup and hold slack (ns), routing violations | at least 0, 0 | | | not built |
 
-Every figure above except the two phase margins comes from one whole run of
-`signoff run signoff/rxfe.toml` (schematic, all four corners, the fixed-seed mismatch run
-where the row has one). The phase margins come from `signoff sim signoff/rxfe.toml loop`
-at each corner after the held benches' DC path for X and the loop bench's shunts were
-changed, because in the whole run the loop bench's operating point did not converge at tt
-(`doc/notes/held-dc-paths.md`). The spur row
-is judged on the schematic because the layout of dsh is not drawn yet.
+Every figure above comes from one whole run of `signoff run signoff/rxfe.toml` through
+`.ci/run` in a fresh clone (schematic, all four corners, the fixed-seed mismatch run where the
+row has one), which ended in SIGNOFF OPEN with only the model, logic and flow rows open. The
+spur row is judged on the schematic because the layout of dsh is not drawn yet.
 
 ## Commands
 
