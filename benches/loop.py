@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 from measure import (MeasureError, compare_held, double_injection, phase_margin, print_figures, read_complex,
-                     run_dir, settled_level)
-from ngrun import run
+                     run_dir)
+from ngrun import run_settled_then_held
 
 CASES = ["phase_load", "phase", "gap_load", "gap"]
 
@@ -24,9 +24,7 @@ def margins(folder, voltage_file, current_file):
 
 def main():
     folder = run_dir()
-    run("settled.cir", "settled.sp", folder)
-    xlevel = (settled_level(folder, "settled.dat", "xp") + settled_level(folder, "settled.dat", "xn")) / 2
-    run("loop_held.cir", "loop_held.sp", folder, params={"xlevel": xlevel})
+    run_settled_then_held("loop_held.cir", "loop_held.sp", folder)
     differential = margins(folder, "loop_dv.dat", "loop_di.dat")
     common = margins(folder, "loop_cv.dat", "loop_ci.dat")
     figures = {"pm_deg": min(pm for pm, _ in differential.values()),

@@ -314,11 +314,11 @@ def read_op(path, names):
     return dict(zip(names, values))
 
 
-def settled_level(folder, tran_file, name, first_edge=50.5e-9, edge=79):
-    """Mean of one node of the settled transient over the two period ends that compare_held uses."""
+def settled_mean(folder, tran_file, names, first_edge=50.5e-9, edge=79):
+    """Mean of the named nodes of the settled transient over the two period ends that compare_held uses."""
     settled = read_columns(os.path.join(folder, tran_file), HELD_NODES)
-    t, v = settled[name]
-    return float(sample(t, v, sample_times(first_edge + edge * 1e-7, 2)).mean())
+    times = sample_times(first_edge + edge * 1e-7, 2)
+    return float(np.mean([sample(*settled[name], times) for name in names]))
 
 
 def compare_held(folder, op_file, tran_file, first_edge=50.5e-9, edge=79):

@@ -1,7 +1,7 @@
 import os
 import subprocess
 
-from measure import MeasureError
+from measure import MeasureError, settled_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -36,3 +36,10 @@ def run(body, name, folder, minutes=20, params=None):
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
     return log
+
+
+def run_settled_then_held(body, name, folder):
+    """The settled transient first, then the held deck with X held at the level it settled to."""
+    run("settled.cir", "settled.sp", folder)
+    xlevel = settled_mean(folder, "settled.dat", ["xp", "xn"])
+    run(body, name, folder, params={"xlevel": xlevel})

@@ -5,9 +5,9 @@ import sys
 import numpy as np
 
 from measure import (BOLTZMANN, FS, MeasureError, band_rms_gain, compare_held, highpass_response,
-                     integrate_psd, noise_sum_uv, print_figures, read_columns, run_dir, settled_level,
+                     integrate_psd, noise_sum_uv, print_figures, read_columns, run_dir,
                      sharing_response, subckt_capacitors)
-from ngrun import run
+from ngrun import run_settled_then_held
 
 BAND = (10e3, 5e6)
 
@@ -21,9 +21,7 @@ def mean_of(caps, pairs):
 
 def main():
     folder = run_dir()
-    run("settled.cir", "settled.sp", folder)
-    xlevel = (settled_level(folder, "settled.dat", "xp") + settled_level(folder, "settled.dat", "xn")) / 2
-    run("noise_held.cir", "noise_held.sp", folder, params={"xlevel": xlevel})
+    run_settled_then_held("noise_held.cir", "noise_held.sp", folder)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
     if not math.isfinite(temperature):
         raise MeasureError("SIGNOFF_TEMP is not set")

@@ -217,3 +217,16 @@ def test_double_injection_on_an_ngspice_loop(tmp_path):
     margin, _ = measure.phase_margin(f, loop)
     exact_margin, _ = measure.phase_margin(f, exact)
     assert margin == pytest.approx(exact_margin, abs=0.2)
+
+
+def test_settled_mean_of_two_nodes(tmp_path):
+    t = np.linspace(0, 8.1e-6, 8101)
+    values = {name: np.full_like(t, 0.5) for name in measure.HELD_NODES}
+    values["xp"] = np.full_like(t, 0.19)
+    values["xn"] = np.full_like(t, 0.21)
+    rows = np.column_stack([column for name in measure.HELD_NODES for column in (t, values[name])])
+    np.savetxt(tmp_path / "settled.dat", rows)
+    assert measure.settled_mean(str(tmp_path), "settled.dat", ["xp", "xn"]) == pytest.approx(0.20, abs=1e-12)
+    assert measure.settled_mean(str(tmp_path), "settled.dat", ["xp"]) == pytest.approx(0.19, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.settled_mean(str(tmp_path), "missing.dat", ["xp"])
