@@ -57,8 +57,20 @@ def sample_times(first_edge, count, period=1 / FS, before=5e-9):
 
 # TONE
 
+def line_amplitudes(record):
+    """Peak amplitude of each bin's line: a sine in bins 1..N/2-1, an alternation of +-d at fs/2."""
+    record = np.asarray(record, dtype=float)
+    count = len(record)
+    if count % 2:
+        raise MeasureError(f"a record of {count} samples has no fs/2 bin")
+    amplitudes = 2 * np.abs(np.fft.rfft(record)) / count
+    amplitudes[0] /= 2
+    amplitudes[-1] /= 2
+    return amplitudes
+
+
 def tone_figures(output, reference, tone_bin):
-    """Gain, fs/2-fin spur and SFDR of a coherent record, one sample a clock."""
+    """Gain, fs/2-fin spur, fs/2 line and SFDR of a coherent record, one sample a clock."""
     output = np.asarray(output, dtype=float)
     reference = np.asarray(reference, dtype=float)
     count = len(output)
@@ -66,8 +78,8 @@ def tone_figures(output, reference, tone_bin):
         raise MeasureError(f"records of {count} and {len(reference)} samples")
     if not 0 < tone_bin < count // 2:
         raise MeasureError(f"tone bin {tone_bin} outside 1..{count // 2 - 1}")
-    spectrum = np.abs(np.fft.rfft(output)) / count
-    reference_spectrum = np.abs(np.fft.rfft(reference)) / count
+    spectrum = line_amplitudes(output)
+    reference_spectrum = line_amplitudes(reference)
     tone = spectrum[tone_bin]
     if tone <= 0 or reference_spectrum[tone_bin] <= 0:
         raise MeasureError("no tone in the record")
@@ -77,6 +89,7 @@ def tone_figures(output, reference, tone_bin):
     return {
         "gain_db": 20 * math.log10(tone / reference_spectrum[tone_bin]),
         "spur_dbc": 20 * math.log10(tone / max(spectrum[image_bin], floor)),
+        "fs2_dbc": 20 * math.log10(tone / max(spectrum[-1], floor)),
         "sfdr_db": 20 * math.log10(tone / max(others.max(), floor)),
         "worst_bin": int(np.delete(np.arange(len(spectrum)), [0, tone_bin])[others.argmax()]),
     }

@@ -21,13 +21,14 @@ rinp sinp inp 50
 rinn sinn inn 50
 
 * DEVICE AND NEXT-STAGE LOAD
-xdut inp inn outp outn clk rst_n iref vdd 0 rxfe
+xctrl clk rst_n ph vdd 0 ctrl
+xdut inp inn outp outn clk ph iref vdd 0 rxfe_core
 xloadp outp 0 cap_cmim w=25.767u l=25.767u
 xloadn outn 0 cap_cmim w=25.767u l=25.767u
 
 * STARTING POINT
 * the virtual ground, X and cmc have no DC path; start them at their settled levels
 .ic v(xdut.gp)=0.25 v(xdut.gn)=0.25 v(xdut.xp)=0.2 v(xdut.xn)=0.2 v(xdut.cmc)=0.45
-.ic v(outp)=0.55 v(outn)=0.55 v(xdut.xctrl.ph_q)=0
+.ic v(outp)=0.55 v(outn)=0.55 v(xctrl.ph_q)=0
 .nodeset v(xdut.gp)=0.25 v(xdut.gn)=0.25 v(xdut.xp)=0.2 v(xdut.xn)=0.2 v(xdut.cmc)=0.45
-.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.xctrl.ph_q)=0
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xctrl.ph_q)=0

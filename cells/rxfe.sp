@@ -1,7 +1,13 @@
 .subckt rxfe inp inn outp outn clk rst_n iref vdd vss
+xctrl clk rst_n ph vdd vss ctrl
+xcore inp inn outp outn clk ph iref vdd vss rxfe_core
+.ends
+
+* ANALOG CORE AND CLOCK GENERATOR
+* The long chain benches drive ph from the co-simulated divider, so they instantiate this level.
+.subckt rxfe_core inp inn outp outn clk ph iref vdd vss
 
 * CLOCKS
-xctrl clk rst_n ph vdd vss ctrl
 xclkgen clk ph p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
 
 * SIGNAL PATH

@@ -42,6 +42,26 @@ def test_sfdr_takes_the_image_when_it_is_the_larger():
     assert figures["worst_bin"] == IMAGE
 
 
+def test_fs2_line_reads_as_its_alternation_amplitude():
+    reference = tone(TONE, 0.2)
+    alternation = 1e-4 * (-1.0) ** np.arange(N)
+    output = tone(TONE, 0.1) + alternation + tone(39, 1e-5)
+    figures = measure.tone_figures(output, reference, TONE)
+    assert figures["fs2_dbc"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["worst_bin"] == N // 2
+    assert figures["spur_dbc"] > 150
+
+
+def test_line_amplitudes_known_answers():
+    amplitudes = measure.line_amplitudes(0.5 + tone(TONE, 0.1) + 0.02 * (-1.0) ** np.arange(N))
+    assert amplitudes[0] == pytest.approx(0.5, abs=1e-12)
+    assert amplitudes[TONE] == pytest.approx(0.1, abs=1e-12)
+    assert amplitudes[-1] == pytest.approx(0.02, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.line_amplitudes(np.ones(N - 1))
+
+
 def test_tone_rejects_bad_records():
     with pytest.raises(MeasureError):
         measure.tone_figures(tone(TONE, 0.1), tone(TONE, 0.1)[:-1], TONE)
