@@ -44,6 +44,47 @@ def read_columns(path, names):
     return columns
 
 
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file, as {lower-case name: array}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            words = line.split()
+            if len(words) >= 3 and words[0].isdigit():
+                names.append(words[1].lower())
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header without variable and point counts")
+    if "complex" in fields.get("Flags", "") or len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} real variables listed, header says {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
 def sample(t, v, times):
     times = np.asarray(times, dtype=float)
     if times.min() < t[0] or times.max() > t[-1]:
@@ -181,6 +222,40 @@ def integrate_psd(f, density):
     return math.sqrt(np.trapezoid(density ** 2, f))
 
 
+def read_noise_totals(path):
+    """{contributor: rms volts} of the output noise that ngspice integrated, from `print all`.
+
+    The key '' holds the total; a contributor's own parts (name_thermal, ...) are kept as written.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    totals = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("inoise_total"):
+                continue
+            if len(words) != 3 or words[1] != "=" or not words[0].startswith("onoise_total"):
+                raise MeasureError(f"{path}:{number}: not a noise total: {line.strip()[:60]}")
+            name = words[0][len("onoise_total"):].lstrip("_")
+            try:
+                totals[name] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {words[2]}")
+    if "" not in totals:
+        raise MeasureError(f"{path}: no onoise_total")
+    return totals
+
+
+def contribution_rms(totals, marker):
+    """rms of the contributors whose names hold `marker`, each device counted once."""
+    names = [name for name in totals if name and marker in name]
+    devices = [name for name in names if not any(name.startswith(other + "_") for other in names)]
+    if not devices:
+        raise MeasureError(f"no noise contributor matches {marker}")
+    return math.sqrt(sum(totals[name] ** 2 for name in devices))
+
+
 # NETLIST CAPACITORS
 
 def cmim_farad(width_um, length_um):
@@ -227,6 +302,25 @@ def subckt_capacitors(netlist, subckt):
     return caps
 
 
+def _mean_of(caps, pairs, where):
+    try:
+        return float(np.mean([caps[tuple(sorted(pair))] for pair in pairs]))
+    except KeyError as error:
+        raise MeasureError(f"{where}: capacitor {error} not found")
+
+
+def chain_capacitors(netlist):
+    """CH, CI, CF and CD of the chain, each the mean of its instances in the netlist."""
+    dsh = subckt_capacitors(netlist, "dsh")
+    hpnet = subckt_capacitors(netlist, "hpnet")
+    return {
+        "ch": _mean_of(dsh, [("tap", "bap"), ("tan", "ban"), ("tbp", "bbp"), ("tbn", "bbn")], "dsh"),
+        "ci": _mean_of(hpnet, [("gp", "xp"), ("gn", "xn")], "hpnet"),
+        "cf": _mean_of(hpnet, [("gp", "outn"), ("gn", "outp")], "hpnet"),
+        "cd": _mean_of(hpnet, [("d1pg", "d1po"), ("d1ng", "d1no"), ("d2pg", "d2po"), ("d2ng", "d2no")], "hpnet"),
+    }
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -249,6 +343,23 @@ def highpass_response(z, ci, cf, cd):
 
 def chain_response(z, ch, ci, cf, cd):
     return sharing_response(z, ch, ci) * highpass_response(z, ci, cf, cd)
+
+
+def charge_step_error_pct(ch, ci, cf, cd, step, before, after):
+    """Static error of the output one period after an input step against the ideal charge model.
+
+    From a settled state, the sampled step reaches X as a = CH/(CH + CI) of itself, and
+    (CF + CD) y[n] = CF y[n-1] + CI (x[n] - x[n-1]), with the differential output in phase
+    with the differential input.
+    """
+    if min(ch, ci, cf, cd) <= 0:
+        raise MeasureError("capacitors must be positive")
+    if abs(step) < 1e-6:
+        raise MeasureError("no input step")
+    a = ch / (ch + ci)
+    ideal = ci * a * step / (cf + cd)
+    expected = cf / (cf + cd) * before + ideal
+    return 100 * (after - expected) / ideal
 
 
 def expected_corner_khz(cf, cd, fs=FS):
@@ -305,6 +416,59 @@ def phase_margin(f, loop):
     crossing = math.exp(math.log(f[k - 1]) + fraction * (math.log(f[k]) - math.log(f[k - 1])))
     phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     return 180 + math.degrees(phase_at), crossing
+
+
+# CHAIN PROBES
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if rising:
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def select_margins(t, ph, select, gap, level, start=0.0):
+    """Worst time from ph's last change to each gap opening, and from the select's last change
+    to each gap closing, in ns. Gaps before `start` or before ph's first change are left out."""
+    ph_edges = np.sort(np.concatenate([crossings(t, ph, level, True), crossings(t, ph, level, False)]))
+    select_edges = np.sort(np.concatenate([crossings(t, select, level, True), crossings(t, select, level, False)]))
+    opens = crossings(t, gap, level, True)
+    closes = crossings(t, gap, level, False)
+    if len(ph_edges) == 0 or len(select_edges) == 0:
+        raise MeasureError("ph or the select never changes")
+    first = max(start, ph_edges[0])
+    before_open = [opening - ph_edges[ph_edges < opening][-1] for opening in opens if opening > first]
+    before_close = []
+    for closing in closes:
+        if closing <= first:
+            continue
+        earlier = select_edges[select_edges < closing]
+        if len(earlier):
+            before_close.append(closing - earlier[-1])
+    if not before_open or not before_close:
+        raise MeasureError("no gap after ph starts to toggle")
+    return min(before_open) * 1e9, min(before_close) * 1e9
+
+
+def ota_headroom(raw, times, cell="xdut.xota"):
+    """Worst Vds - Vdsat of the cell's devices over the sample times, in mV, and that device."""
+    prefix = f"v(@n.{cell}."
+    devices = sorted(name[len(prefix):-len("[vds])")] for name in raw
+                     if name.startswith(prefix) and name.endswith("[vds])"))
+    if not devices:
+        raise MeasureError(f"no Vds probe of {cell} in the record")
+    worst = (math.inf, "")
+    for device in devices:
+        vdss = raw.get(f"{prefix}{device}[vdss])")
+        if vdss is None:
+            raise MeasureError(f"{device}: Vds probed but not Vdsat")
+        margin = sample(raw["time"], np.abs(raw[f"{prefix}{device}[vds])"]) - np.abs(vdss), times).min()
+        worst = min(worst, (margin * 1e3, device.split(".")[0]))
+    return worst
 
 
 # HELD OPERATING POINT AGAINST THE SETTLED TRANSIENT

@@ -3,10 +3,13 @@ iref vdd iref 10u
 rref vdd iref 10meg
 
 * CLOCK AND RESET
-* 1 ns edges through 50 ohm; rising edges centred at 50.5 ns + k 100 ns
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* 1 ns edges through 50 ohm; rising edges centred at 50.5 ns + k 100 ns. The drivers share
+* the supply, so their high level follows vdd (it carries the tone in the psr bench).
+vclkunit clkunit 0 pulse(0 1 50n 1n 1n 49n 100n)
+vrstunit rstunit 0 pwl(0 0 349n 0 350n 1)
+bclk clks 0 v = v(vdd) * v(clkunit)
+brst rsts 0 v = v(vdd) * v(rstunit)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 349n 0 350n {vdd})
 rrst rsts rst_n 1k
 
 * PIN CAPACITANCE
@@ -27,8 +30,20 @@ xloadp outp 0 cap_cmim w=25.767u l=25.767u
 xloadn outn 0 cap_cmim w=25.767u l=25.767u
 
 * STARTING POINT
-* the virtual ground, X and cmc have no DC path; start them at their settled levels
-.ic v(xdut.gp)=0.25 v(xdut.gn)=0.25 v(xdut.xp)=0.2 v(xdut.xn)=0.2 v(xdut.cmc)=0.45
-.ic v(outp)=0.55 v(outn)=0.55 v(xctrl.ph_q)=0
-.nodeset v(xdut.gp)=0.25 v(xdut.gn)=0.25 v(xdut.xp)=0.2 v(xdut.xn)=0.2 v(xdut.cmc)=0.45
-.nodeset v(outp)=0.55 v(outn)=0.55 v(xctrl.ph_q)=0
+* The virtual grounds, X and cmc have no DC path. Like .ic, each is pinned during the
+* operating point to the level it settles to at this corner, and released 1 ps into the
+* transient: virtual grounds at vcmi, X at the input, cmc at vbcm and the outputs at vcmo.
+bstartg startg 0 v = v(xdut.vcmi)
+bstartc startc 0 v = v(xdut.vbcm)
+bstarto starto 0 v = v(xdut.vcmo)
+vstart start 0 pwl(0 1 1p 1 2p 0)
+sstartgp startg xdut.gp start 0 startpin
+sstartgn startg xdut.gn start 0 startpin
+sstartxp inp xdut.xp start 0 startpin
+sstartxn inn xdut.xn start 0 startpin
+sstartc startc xdut.cmc start 0 startpin
+sstartop starto outp start 0 startpin
+sstarton starto outn start 0 startpin
+.model startpin sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+.ic v(xctrl.ph_q)=0
+.nodeset v(xctrl.ph_q)=0

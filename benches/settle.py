@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, print_figures, read_columns, run_dir, settle_ns
+from measure import MeasureError, chain_capacitors, charge_step_error_pct, print_figures, read_columns, run_dir, settle_ns
 
 FIRST_EDGE = 50.5e-9  # rig.inc: first rising clk edge
 EDGE = FIRST_EDGE + 30e-7  # the edge that samples the step; the next period drives it out
@@ -18,14 +18,25 @@ def rising(t, v, after, level):
 
 
 def main():
-    columns = read_columns(os.path.join(run_dir(), "settle.dat"), ["outp", "outn", "p1", "p2"])
+    folder = run_dir()
+    columns = read_columns(os.path.join(folder, "settle.dat"), ["outp", "outn", "p1", "p2", "inp", "inn"])
     t, outp = columns["outp"]
     difference = outp - columns["outn"][1]
     level = 0.5 * max(columns["p1"][1].max(), columns["p2"][1].max())
     start = min(rising(t, columns[name][1], EDGE, level) for name in ("p1", "p2"))
     end = EDGE + 1e-7 - 5e-9
+    before = EDGE - 5e-9
+
+    # static error against the charge relation
+    caps = chain_capacitors(os.path.join(folder, "cells.spice"))
+    input_difference = columns["inp"][1] - columns["inn"][1]
+    step = np.interp(EDGE, t, input_difference) - np.interp(EDGE - 1e-7, t, input_difference)
+    error = charge_step_error_pct(caps["ch"], caps["ci"], caps["cf"], caps["cd"], step,
+                                  np.interp(before, t, difference), np.interp(end, t, difference))
+
     print_figures({"settle_ns": settle_ns(t, difference, start, end),
-                   "step_v": float(np.interp(end, t, difference) - np.interp(start, t, difference))})
+                   "step_v": float(np.interp(end, t, difference) - np.interp(start, t, difference)),
+                   "static_error_pct": error})
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 import os
 import sys
 
-import numpy as np
-
 from measure import (MeasureError, decay_corner_khz, expected_corner_khz, print_figures, read_columns,
-                     run_dir, sample, sample_times, subckt_capacitors)
+                     run_dir, sample, sample_times, chain_capacitors)
 
 FIRST_EDGE = 50.5e-9  # rig.inc: first rising clk edge
 STEP_EDGE = 30        # the first sampling edge after the step at 3 us
@@ -20,10 +18,8 @@ def main():
     after = sample(t, difference, sample_times(FIRST_EDGE + (STEP_EDGE + 1) * 1e-7, 40)) - base
     corner = decay_corner_khz(after[list(FIT)])
 
-    caps = subckt_capacitors(os.path.join(folder, "cells.spice"), "hpnet")
-    cf = np.mean([caps[("gp", "outn")], caps[("gn", "outp")]])
-    cd = np.mean([caps[("d1pg", "d1po")], caps[("d1ng", "d1no")], caps[("d2pg", "d2po")], caps[("d2ng", "d2no")]])
-    expected = expected_corner_khz(cf, cd)
+    caps = chain_capacitors(os.path.join(folder, "cells.spice"))
+    expected = expected_corner_khz(caps["cf"], caps["cd"])
     print_figures({"corner_khz": corner, "expected_khz": expected,
                    "corner_error_pct": 100 * (corner - expected) / expected})
 
@@ -31,5 +27,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         sys.exit(f"step: {error}")

@@ -110,6 +110,23 @@ def test_settling_of_a_known_exponential():
         assert measure.settle_ns(t, v, start, 190e-9) == pytest.approx(tau * math.log(1000) * 1e9, rel=2e-3)
 
 
+def test_charge_step_error_known_answers():
+    ch, ci, cf, cd = 4.0, 1.75, 1.4, 0.1
+    ideal = ci * ch / (ch + ci) * 0.4 / (cf + cd)
+    assert ideal == pytest.approx(0.32463768, rel=1e-6)
+    assert measure.charge_step_error_pct(ch, ci, cf, cd, 0.4, 0.0, 0.98 * ideal) == pytest.approx(-2.0, abs=1e-9)
+    # the previous output decays by CF/(CF + CD) in the period
+    before = 0.03
+    after = cf / (cf + cd) * before + ideal
+    assert measure.charge_step_error_pct(ch, ci, cf, cd, 0.4, before, after) == pytest.approx(0.0, abs=1e-9)
+    # an output of the wrong sign reads as -200 %
+    assert measure.charge_step_error_pct(ch, ci, cf, cd, 0.4, 0.0, -ideal) == pytest.approx(-200.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.charge_step_error_pct(ch, ci, cf, cd, 0.0, 0.0, ideal)
+    with pytest.raises(MeasureError):
+        measure.charge_step_error_pct(ch, 0.0, cf, cd, 0.4, 0.0, ideal)
+
+
 def test_settling_needs_a_step_inside_the_window():
     t = np.linspace(0, 100e-9, 1001)
     v = np.where(t > 60e-9, 1.0, 0.0)
@@ -133,6 +150,38 @@ def test_noise_sum_and_bad_parts():
         measure.noise_sum_uv({"a": float("nan")})
     with pytest.raises(MeasureError):
         measure.noise_sum_uv({"a": -1.0})
+
+
+def write_totals(tmp_path, lines):
+    path = tmp_path / "parts.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_noise_contributions_count_each_device_once(tmp_path):
+    path = write_totals(tmp_path, [
+        "inoise_total = 1.0e-03",
+        "onoise_total = 5.0e-05",
+        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos = 3.0e-05",
+        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos_thermal = 2.9e-05",
+        "onoise_total_n.xheld.xota.xsinkp.nsg13_lv_nmos = 4.0e-05",
+        "onoise_total_n.xheld.xdsh.xtgap.xn.nsg13_lv_nmos = 7.0e-05",
+    ])
+    totals = measure.read_noise_totals(path)
+    assert totals[""] == pytest.approx(5e-5)
+    assert measure.contribution_rms(totals, ".xota.") == pytest.approx(5e-5, rel=1e-12)
+    assert measure.contribution_rms(totals, ".xdsh.") == pytest.approx(7e-5, rel=1e-12)
+    with pytest.raises(MeasureError):
+        measure.contribution_rms(totals, ".xcmfb.")
+
+
+def test_noise_totals_reject_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_noise_totals(str(tmp_path / "none.txt"))
+    with pytest.raises(MeasureError):
+        measure.read_noise_totals(write_totals(tmp_path, ["onoise_total = 1e-5", "onoise_total_r1 = abc"]))
+    with pytest.raises(MeasureError):
+        measure.read_noise_totals(write_totals(tmp_path, ["onoise_total_r1 = 1e-5"]))
 
 
 def test_band_gain_of_white_noise():
@@ -250,3 +299,74 @@ def test_settled_mean_of_two_nodes(tmp_path):
     assert measure.settled_mean(str(tmp_path), "settled.dat", ["xp"]) == pytest.approx(0.19, abs=1e-12)
     with pytest.raises(MeasureError):
         measure.settled_mean(str(tmp_path), "missing.dat", ["xp"])
+
+
+# CHAIN PROBES
+
+def clock_record(ph_delays, select_delays, gap=2e-9, step=10e-12, periods=4):
+    """ph changes ph_delays[k] after the falling clk edge of period k, and select
+    select_delays[k] after the following gap opens; gaps open 0.2 ns after each rising edge."""
+    t = np.arange(0, periods * 100e-9, step)
+    ph = np.zeros_like(t)
+    select = np.zeros_like(t)
+    gate = np.zeros_like(t)
+    level = 0.0
+    for k in range(periods):
+        level = 1.2 - level
+        ph[t >= k * 100e-9 + 50e-9 + ph_delays[k]] = level
+        opening = (k + 1) * 100e-9 + 0.2e-9
+        gate[(t >= opening) & (t < opening + gap)] = 1.2
+        select[t >= opening + select_delays[k]] = level
+    return t, ph, select, gate
+
+
+def test_select_margins_known_answer_in_both_orders():
+    for ph_delays, select_delays in (([1e-9, 3e-9, 1e-9, 1e-9], [0.5e-9, 0.5e-9, 1.5e-9, 0.5e-9]),
+                                     ([3e-9, 1e-9, 1e-9, 1e-9], [1.5e-9, 0.5e-9, 0.5e-9, 0.5e-9])):
+        t, ph, select, gate = clock_record(ph_delays, select_delays)
+        before_open, before_close = measure.select_margins(t, ph, select, gate, 0.6)
+        assert before_open == pytest.approx(50.2 - 3.0, abs=0.02)
+        assert before_close == pytest.approx(2.0 - 1.5, abs=0.02)
+
+
+def test_select_margins_need_toggling_signals():
+    t, ph, select, gate = clock_record([1e-9] * 4, [0.5e-9] * 4)
+    with pytest.raises(MeasureError):
+        measure.select_margins(t, np.zeros_like(t), select, gate, 0.6)
+    with pytest.raises(MeasureError):
+        measure.select_margins(t, ph, select, np.zeros_like(t), 0.6)
+
+
+def test_ota_headroom_picks_the_worst_device_in_either_order():
+    t = np.linspace(0, 1e-6, 101)
+    for first, second in ((0.08, 0.03), (0.03, 0.08)):
+        raw = {"time": t,
+               "v(@n.xdut.xota.xa.nsg13_lv_nmos[vds])": np.full_like(t, 0.30),
+               "v(@n.xdut.xota.xa.nsg13_lv_nmos[vdss])": np.full_like(t, 0.30 - first),
+               "v(@n.xdut.xota.xb.nsg13_lv_pmos[vds])": np.full_like(t, 0.25),
+               "v(@n.xdut.xota.xb.nsg13_lv_pmos[vdss])": np.full_like(t, 0.25 - second)}
+        margin, device = measure.ota_headroom(raw, [2e-7, 5e-7])
+        assert margin == pytest.approx(30.0, abs=1e-9)
+        assert device == ("xb" if second < first else "xa")
+    del raw["v(@n.xdut.xota.xa.nsg13_lv_nmos[vdss])"]
+    with pytest.raises(MeasureError):
+        measure.ota_headroom(raw, [2e-7])
+    with pytest.raises(MeasureError):
+        measure.ota_headroom({"time": t}, [2e-7])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_read_raw_of_a_known_ramp(tmp_path):
+    deck = tmp_path / "ramp.cir"
+    deck.write_text("* ramp\nv1 a 0 pwl(0 0 1u 1)\nr1 a b 1k\nr2 b 0 3k\n"
+                    ".control\nsave v(a) v(b)\ntran 10n 1u\nwrite ramp.raw\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    raw = measure.read_raw(str(tmp_path / "ramp.raw"))
+    assert np.allclose(raw["v(b)"], 0.75 * raw["v(a)"], atol=1e-9)
+    assert raw["v(a)"][-1] == pytest.approx(1.0, abs=1e-9)
+    truncated = tmp_path / "truncated.raw"
+    truncated.write_bytes((tmp_path / "ramp.raw").read_bytes()[:-16])
+    with pytest.raises(MeasureError):
+        measure.read_raw(str(truncated))
+    with pytest.raises(MeasureError):
+        measure.read_raw(str(tmp_path / "missing.raw"))
