@@ -9,7 +9,7 @@ rref vdd iref 10meg
 vinp inp 0 0.2
 vinn inn 0 0.2
 xdsh inp inn xp xn vcms p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 dsh
-xhpnet xp xn gpy gny outp outn vcmi vcmo p1 p1b p2 p2b vdd 0 hpnet
+xhpnet xp xn gpy gny outp outn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 hpnet
 xota gpx gnx outp outn cmx vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn cmy vcmo vbcm p1 p1b p2 p2b vdd 0 cmfb
 xbias iref vbp vbpc vbnc vbn vbcm vcms vcmi vcmo vdd 0 bias

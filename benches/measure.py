@@ -223,37 +223,43 @@ def integrate_psd(f, density):
 
 
 def read_noise_totals(path):
-    """{contributor: rms volts} of the output noise that ngspice integrated, from `print all`.
+    """[(contributor, rms volts)] of the output noise that ngspice integrated, from `print all`.
 
-    The key '' holds the total; a contributor's own parts (name_thermal, ...) are kept as written.
+    The contributor '' is the total. A device's parts follow it as device_part (OSDI devices
+    list a part more than once, and give the device itself a total that is wrong).
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    totals = {}
+    totals = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("inoise_total"):
+            if not line.strip() or line.startswith("inoise_total"):
                 continue
-            if len(words) != 3 or words[1] != "=" or not words[0].startswith("onoise_total"):
+            name, equals, value = line.rpartition(" = ")
+            if not equals or not name.startswith("onoise_total"):
                 raise MeasureError(f"{path}:{number}: not a noise total: {line.strip()[:60]}")
-            name = words[0][len("onoise_total"):].lstrip("_")
             try:
-                totals[name] = float(words[2])
+                totals.append((name[len("onoise_total"):].lstrip("_"), float(value)))
             except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {words[2]}")
-    if "" not in totals:
+                raise MeasureError(f"{path}:{number}: not a number: {value.strip()}")
+    if not any(name == "" for name, _ in totals):
         raise MeasureError(f"{path}: no onoise_total")
     return totals
 
 
 def contribution_rms(totals, marker):
-    """rms of the contributors whose names hold `marker`, each device counted once."""
-    names = [name for name in totals if name and marker in name]
-    devices = [name for name in names if not any(name.startswith(other + "_") for other in names)]
+    """rms of the devices whose names hold `marker`, from their parts where they list parts."""
+    names = {name for name, _ in totals if name and marker in name}
+    devices = {name for name in names if not any(name.startswith(other + "_") for other in names)}
     if not devices:
         raise MeasureError(f"no noise contributor matches {marker}")
-    return math.sqrt(sum(totals[name] ** 2 for name in devices))
+    power = 0.0
+    for device in devices:
+        parts = [value for name, value in totals if name.startswith(device + "_")]
+        if not parts:
+            parts = [value for name, value in totals if name == device]
+        power += sum(value ** 2 for value in parts)
+    return math.sqrt(power)
 
 
 # NETLIST CAPACITORS
@@ -360,6 +366,18 @@ def charge_step_error_pct(ch, ci, cf, cd, step, before, after):
     ideal = ci * a * step / (cf + cd)
     expected = cf / (cf + cd) * before + ideal
     return 100 * (after - expected) / ideal
+
+
+def frozen_ci_response(z, ch, ci, cf, cd):
+    """Output per unit of noise frozen across CI when X is released, from the next period on."""
+    a = ch / (ch + ci)
+    return sharing_response(z, ch, ci) / a * highpass_response(z, ci, cf, cd) - ci / (cf + cd)
+
+
+def frozen_cd_response(z, cf, cd):
+    """Output per unit of noise across CD when it leaves: CD e / (CF + CD), then decaying by p."""
+    p = cf / (cf + cd)
+    return cd / (cf + cd) / (z - p)
 
 
 def expected_corner_khz(cf, cd, fs=FS):

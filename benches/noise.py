@@ -3,7 +3,7 @@ import os
 import sys
 
 from measure import (BOLTZMANN, FS, MeasureError, band_rms_gain, chain_capacitors, compare_held,
-                     contribution_rms, highpass_response, integrate_psd, noise_sum_uv, print_figures,
+                     contribution_rms, frozen_cd_response, frozen_ci_response, highpass_response, integrate_psd, noise_sum_uv, print_figures,
                      read_columns, read_noise_totals, run_dir, sharing_response)
 from ngrun import run_settled_then_held
 
@@ -27,8 +27,11 @@ def main():
     f, density = psd["onoise"]
     fraction = (BAND[1] - BAND[0]) / (FS / 2)
 
-    # The OTA's noise across CI and CD when their switches open stays as charge in the state
-    # and decays at the corner rate. The two are counted as uncorrelated.
+    # The OTA's noise across CI and CD when their switches open stays as charge in the state.
+    # From CI it passes the sharing and the high-pass like the X switch's kT/C; its first
+    # sample is left out, because the held term holds that same noise live at the sampling
+    # instant. From CD it enters the integrator one period later and decays at the corner
+    # rate. The two are counted as uncorrelated.
     frozen_ci = contribution_rms(read_noise_totals(os.path.join(folder, "noise_ci_parts.txt")), OTA)
     frozen_cd = contribution_rms(read_noise_totals(os.path.join(folder, "noise_cd_parts.txt")), OTA)
 
@@ -39,9 +42,8 @@ def main():
         "x_sharing": math.sqrt(2 * kt / (ch * ci / (ch + ci))) * 1e6
         * band_rms_gain(lambda z: sharing_response(z, ch, ci) / a * highpass_response(z, ci, cf, cd), *BAND),
         "damping": math.sqrt(2 * kt * cd) / (cf + cd) * 1e6 * band_rms_gain(lambda z: 1 / (1 - p / z), *BAND),
-        "frozen_ci": frozen_ci * 1e6
-        * band_rms_gain(lambda z: ci / (cf + cd) * sharing_response(z, ch, ci) / (1 - p / z), *BAND),
-        "frozen_cd": frozen_cd * 1e6 * band_rms_gain(lambda z: cd / (cf + cd) / (1 - p / z), *BAND),
+        "frozen_ci": frozen_ci * 1e6 * band_rms_gain(lambda z: frozen_ci_response(z, ch, ci, cf, cd), *BAND),
+        "frozen_cd": frozen_cd * 1e6 * band_rms_gain(lambda z: frozen_cd_response(z, cf, cd), *BAND),
     }
     figures = {"noise_uvrms": noise_sum_uv(parts)}
     figures.update({f"noise_{name}_uv": value for name, value in parts.items()})

@@ -1,4 +1,4 @@
-.subckt hpnet xp xn gp gn outp outn vcmi vcmo p1 p1b p2 p2b vdd vss
+.subckt hpnet xp xn gp gn outp outn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
 
 * INPUT CAPACITORS CI
 * 17 units of 105 fF (1.79 pF) put the gain at 1.015625 MHz at 0 dB with CH 4 pF and CF 1.47 pF
@@ -78,9 +78,12 @@ xcd2p d2pg d2po cap_cmim w=8.313u l=8.313u
 xcd2n d2ng d2no cap_cmim w=8.313u l=8.313u
 
 * CD1 switches
-xs1pg gp p1 d1pg p1b vdd vss hpnet_tgin
+* The virtual-ground side opens first, on the advanced phase, so the output side's release
+* charge lands on a floating plate instead of being taken from CF. Opened last, it made the
+* corner read 3 % high.
+xs1pg gp p1d d1pg p1db vdd vss hpnet_tgin
 xs1po outn p1 d1po p1b vdd vss hpnet_tgout
-xs1ng gn p1 d1ng p1b vdd vss hpnet_tgin
+xs1ng gn p1d d1ng p1db vdd vss hpnet_tgin
 xs1no outp p1 d1no p1b vdd vss hpnet_tgout
 xr1pg vcmi p2 d1pg p2b vdd vss hpnet_tgin
 xr1po vcmo p2 d1po p2b vdd vss hpnet_tgout
@@ -88,9 +91,9 @@ xr1ng vcmi p2 d1ng p2b vdd vss hpnet_tgin
 xr1no vcmo p2 d1no p2b vdd vss hpnet_tgout
 
 * CD2 switches
-xs2pg gp p2 d2pg p2b vdd vss hpnet_tgin
+xs2pg gp p2d d2pg p2db vdd vss hpnet_tgin
 xs2po outn p2 d2po p2b vdd vss hpnet_tgout
-xs2ng gn p2 d2ng p2b vdd vss hpnet_tgin
+xs2ng gn p2d d2ng p2db vdd vss hpnet_tgin
 xs2no outp p2 d2no p2b vdd vss hpnet_tgout
 xr2pg vcmi p1 d2pg p1b vdd vss hpnet_tgin
 xr2po vcmo p1 d2po p1b vdd vss hpnet_tgout

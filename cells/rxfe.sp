@@ -12,7 +12,7 @@ xclkgen clk ph p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
 
 * SIGNAL PATH
 xdsh inp inn xp xn vcms p1 p1b p1d p1db p2 p2b p2d p2db vdd vss dsh
-xhpnet xp xn gp gn outp outn vcmi vcmo p1 p1b p2 p2b vdd vss hpnet
+xhpnet xp xn gp gn outp outn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db vdd vss hpnet
 xota gp gn outp outn cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb outp outn cmc vcmo vbcm p1 p1b p2 p2b vdd vss cmfb
 

@@ -152,6 +152,24 @@ def test_noise_sum_and_bad_parts():
         measure.noise_sum_uv({"a": -1.0})
 
 
+def impulse(response, count=64, points=4096):
+    z = np.exp(2j * np.pi * np.arange(points) / points)
+    return np.real(np.fft.ifft(response(z)))[:count]
+
+
+def test_frozen_noise_responses_known_answers():
+    ch, ci, cf, cd = 4.0, 1.75, 1.4, 0.1
+    a, p, k = ch / (ch + ci), cf / (cf + cd), ci / (cf + cd)
+    h = impulse(lambda z: measure.frozen_ci_response(z, ch, ci, cf, cd))
+    assert h[0] == pytest.approx(0.0, abs=1e-9)
+    assert h[1] == pytest.approx(k * (p - a), rel=1e-6)
+    assert np.sum(impulse(lambda z: measure.frozen_ci_response(z, ch, ci, cf, cd), count=None)) == pytest.approx(-k, rel=1e-6)
+    h = impulse(lambda z: measure.frozen_cd_response(z, cf, cd))
+    assert h[0] == pytest.approx(0.0, abs=1e-9)
+    assert h[1] == pytest.approx(cd / (cf + cd), rel=1e-6)
+    assert h[2] == pytest.approx(p * cd / (cf + cd), rel=1e-6)
+
+
 def write_totals(tmp_path, lines):
     path = tmp_path / "parts.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -162,15 +180,20 @@ def test_noise_contributions_count_each_device_once(tmp_path):
     path = write_totals(tmp_path, [
         "inoise_total = 1.0e-03",
         "onoise_total = 5.0e-05",
-        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos = 3.0e-05",
-        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos_thermal = 2.9e-05",
-        "onoise_total_n.xheld.xota.xsinkp.nsg13_lv_nmos = 4.0e-05",
-        "onoise_total_n.xheld.xdsh.xtgap.xn.nsg13_lv_nmos = 7.0e-05",
+        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos = 3.0e+05",
+        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos_flicker = 0.0e+00",
+        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos_flicker = 1.8e-05",
+        "onoise_total_n.xheld.xota.xinp.nsg13_lv_pmos_idid = 2.4e-05",
+        "onoise_total_n.xheld.xota.xsinkp.nsg13_lv_nmos_idid = 4.0e-05",
+        "onoise_total_r.xheld.xota.rmiller = 1.0e-05",
+        "onoise_total_r.xheld.xota.rmiller_thermal = 1.0e-05",
+        "onoise_total_n.xheld.xbias.xri.nr1_body thermal noise = 7.0e-05",
     ])
     totals = measure.read_noise_totals(path)
-    assert totals[""] == pytest.approx(5e-5)
-    assert measure.contribution_rms(totals, ".xota.") == pytest.approx(5e-5, rel=1e-12)
-    assert measure.contribution_rms(totals, ".xdsh.") == pytest.approx(7e-5, rel=1e-12)
+    assert dict(totals)[""] == pytest.approx(5e-5)
+    expected = math.sqrt(1.8e-5 ** 2 + 2.4e-5 ** 2 + 4e-5 ** 2 + 1e-5 ** 2)
+    assert measure.contribution_rms(totals, ".xota.") == pytest.approx(expected, rel=1e-12)
+    assert measure.contribution_rms(totals, ".xbias.") == pytest.approx(7e-5, rel=1e-12)
     with pytest.raises(MeasureError):
         measure.contribution_rms(totals, ".xcmfb.")
 
