@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep
+.PHONY: test pytest signoff tone sweep rtl
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -21,3 +21,10 @@ tone:
 sweep:
 	signoff sim signoff/rxfe.toml switch_sweep --corner ss_cold
 	python3 scripts/plot_sweep.py build/signoff/rxfe.sim.switch_sweep/spec/switch_sweep/ss_cold/switch_sweep.dat doc/switch_sweep.png
+
+# ctrl's RTL for the co-simulated chain benches
+rtl: build/rtl/ctrl.vvp
+
+build/rtl/ctrl.vvp: rtl/ctrl.sv benches/ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/ctrl.sv benches/ctrl_cosim.sv

@@ -2,14 +2,23 @@
 
 * PULSE
 * pulse is low from each rising clock edge until the ramp falls through the NAND threshold.
-* One slow stage with a capacitor replaces a chain of long inverters, so few nodes move slowly.
-xwidthn width_ramp clk vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak long NMOS discharges the ramp
+* The ramp only discharges once pulse_late has fallen, so the gap between the phases is
+* the ramp time alone and the advance does not eat into it. The discharge runs through
+* rppd, so the ramp time follows R C and not the MOS corner.
+xwidthr width_ramp width_tail vss rppd w=0.5u l=31.5u $ 16.5 kohm, sets the gap with xwidthc
+xwidthn width_tail clk width_foot vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch, its on-resistance small beside the resistor
+xwidthna width_foot late_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ starts the discharge when pulse_late falls
+xwidthnb width_foot pulse vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps it running after pulse returns, so the ramp never floats mid-way
 xwidthp width_ramp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fast reset at the falling clock edge
-xwidthc width_ramp vss cap_cmim w=10.7u l=10.7u $ 170 fF ramp capacitor
-xpulsena pulse_s width_ramp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, wide for a fast fall
-xpulsenb pulse clk pulse_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, wide for a fast fall
-xpulsepa pulse width_ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the advance stage and two gates
-xpulsepb pulse clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the advance stage and two gates
+xwidthc width_ramp vss cap_cmim w=11.4u l=11.4u $ 197 fF ramp capacitor
+xpulsena pulse_s width_ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak series pair, so the threshold sits above vdd/2 at every corner
+xpulsenb pulse_raw clk pulse_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak series pair, so the threshold sits above vdd/2 at every corner
+xpulsepa pulse_raw width_ramp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight times the series pair
+xpulsepb pulse_raw clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds pulse_raw high while clk is low
+xpulsebufan pulse_n pulse_raw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ squares up the skewed NAND
+xpulsebufap pulse_n pulse_raw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ squares up the skewed NAND
+xpulsebufbn pulse pulse_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the advance stage and two gates
+xpulsebufbp pulse pulse_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
 
 * ADVANCE
 * sample goes low with pulse and window one advance later, and window returns high
@@ -19,23 +28,51 @@ xadvancep advance_ramp pulse vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.3
 xadvancec advance_ramp vss cap_cmim w=3.67u l=3.67u $ 20 fF ramp capacitor
 xadvancesqn pulse_late advance_ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ squares up the ramp
 xadvancesqp pulse_late advance_ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS twice the NMOS for equal edges
+xlaten late_n pulse_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gates the ramp discharge
+xlatep late_n pulse_late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS twice the NMOS for equal edges
 xsamplena sample_s pulse_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both bottom-plate gates
 xsamplenb sample_n pulse sample_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both bottom-plate gates
 xsamplepa sample_n pulse_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both bottom-plate gates
 xsamplepb sample_n pulse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both bottom-plate gates
-xwindowna window_n pulse_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives both top-plate gates
-xwindownb window_n pulse vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives both top-plate gates
-xwindowpa window_s pulse_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair, four times the NMOS
-xwindowpb window_n pulse window_s vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pair, four times the NMOS
+xwindowna window_n pulse_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one inverter
+xwindownb window_n pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one inverter
+xwindowpa window_s pulse_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, four times the NMOS
+xwindowpb window_n pulse window_s vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, four times the NMOS
 
-* PHASE SELECT
-* ph is delayed until both sample and window are low, so the sampling edge never depends
-* on the divider. The ramp drives the gates as select_n directly, because it only has to
-* settle while the gates are closed.
-xphasen select_n ph vss vss sg13_lv_nmos w=0.5u l=2.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ L 2.3 um balances the PMOS, so both edges are delayed alike
-xphasep select_n ph vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long PMOS sets the select delay with xphasec
-xphasec select_n vss cap_cmim w=6.6u l=6.6u $ 65 fF ramp capacitor
-xselectn select select_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two gates
+* GAP
+* block keeps the top-plate gates shut from window_n rising until two slow stages after it
+* falls. gap opens the select latch only once p1 and p2 have both fallen, and closes as
+* soon as window_n falls, so it always lies inside block.
+xwindown window window_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives three gates
+xwindowp window window_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
+xlagan window_lag_n window vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow stage, holds block past the closing of gap
+xlagap window_lag_n window vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow stage, holds block past the closing of gap
+xlagbn window_lag window_lag_n vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow stage, holds block past the closing of gap
+xlagbp window_lag window_lag_n vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow stage, holds block past the closing of gap
+xblockna block_s window vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both top-plate gates
+xblocknb block window_lag block_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both top-plate gates
+xblockpa block window vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both top-plate gates
+xblockpb block window_lag vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both top-plate gates
+xgapna gap window vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the latch clocks
+xgapnb gap p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the latch clocks
+xgapnc gap p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the latch clocks
+xgappa gap_s1 window vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series triple, four times the NMOS
+xgappb gap_s2 p1 gap_s1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series triple, four times the NMOS
+xgappc gap p2 gap_s2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series triple, four times the NMOS
+xgapinvn gap_n gap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ latch clock complement
+xgapinvp gap_n gap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch clock complement
+
+* SELECT LATCH
+* ph changes half a period before the gap, so select only ever moves while every phase is off.
+xlatchpa latch_ps ph vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ clocked inverter, input
+xlatchpb select_n gap_n latch_ps vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ clocked inverter, input
+xlatchnb select_n gap latch_ns vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clocked inverter, input
+xlatchna latch_ns ph vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clocked inverter, input
+xkeeppa keep_ps select vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clocked inverter, feedback
+xkeeppb select_n gap keep_ps vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clocked inverter, feedback
+xkeepnb select_n gap_n keep_ns vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clocked inverter, feedback
+xkeepna keep_ns select vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clocked inverter, feedback
+xselectn select select_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two gates and the feedback
 xselectp select select_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
 
 * PHASE GATES
@@ -49,13 +86,13 @@ xgate2dnb p2d_g sample_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.
 xgate2dpa gate2d_s select vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1d
 xgate2dpb p2d_g sample_n gate2d_s vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1d
 xgate1na p1_g select_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives the p1 and p1b drivers
-xgate1nb p1_g window_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives the p1 and p1b drivers
+xgate1nb p1_g block vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives the p1 and p1b drivers
 xgate1pa gate1_s select_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1d
-xgate1pb p1_g window_n gate1_s vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1d
+xgate1pb p1_g block gate1_s vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1d
 xgate2na p2_g select vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as gate1
-xgate2nb p2_g window_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as gate1
+xgate2nb p2_g block vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as gate1
 xgate2pa gate2_s select vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1
-xgate2pb p2_g window_n gate2_s vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1
+xgate2pb p2_g block gate2_s vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as gate1
 
 * OUTPUT DRIVERS
 * Each complement is one stage after its gate and each true output two. The complement
@@ -78,13 +115,25 @@ xp1dtrue1n p1d_t p1d_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xp1dtrue1p p1d_t p1d_g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
 xp1dtrue2n p1d p1d_t vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.3 pF in 0.25 ns at tt
 xp1dtrue2p p1d p1d_t vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ PMOS twice the NMOS for equal edges
-xp1dcompn p1db p1d_g vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ weaker than the true stage, so p1db crosses with p1d
-xp1dcompp p1db p1d_g vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ PMOS twice the NMOS for equal edges
+xp1dcompn p1db p1d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ from p1d itself, so the dummy turns on only after the switch is off
+xp1dcompp p1db p1d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS twice the NMOS for equal edges
 
 xp2dtrue1n p2d_t p2d_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as p1d
 xp2dtrue1p p2d_t p2d_g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as p1d
 xp2dtrue2n p2d p2d_t vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as p1d
 xp2dtrue2p p2d p2d_t vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as p1d
-xp2dcompn p2db p2d_g vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ as p1d
-xp2dcompp p2db p2d_g vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ as p1d
+xp2dcompn p2db p2d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as p1d
+xp2dcompp p2db p2d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as p1d
+
+* WIRING
+* wire estimate
+cwp1 p1 vss 100f
+cwp1b p1b vss 100f
+cwp2 p2 vss 100f
+cwp2b p2b vss 100f
+cwp1d p1d vss 60f
+cwp1db p1db vss 60f
+cwp2d p2d vss 60f
+cwp2db p2db vss 60f
+
 .ends
