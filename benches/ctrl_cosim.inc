@@ -1,7 +1,9 @@
 * CO-SIMULATED CTRL
-* The flops run as rtl/ctrl.sv in Icarus (make rtl) and the output buffer stays the kit cell,
-* so clkgen sees a real edge. The bridges and the co-simulation each add 10 ps, and ph follows
-* the falling edge of clk by about 0.1 ns against about 0.4 ns for the transistor ctrl.
+* The flops run as rtl/ctrl.sv in Icarus and the output buffer stays the kit cell, so clkgen
+* sees a real edge. The deck itself holds the d_cosim model line, because $ROOT is replaced in
+* the deck and not in the files that it includes when ngrun.py composes it:
+*   .model ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=10p)
+* build/rtl/ctrl.vvp comes from make rtl.
 .subckt ctrl_cosim clk rst_n ph vdd vss
 ainputs [clk rst_n] [clk_d rst_n_d] ctrl_adc
 aflops [clk_d rst_n_d] [ph_d] ctrl_rtl

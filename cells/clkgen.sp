@@ -11,13 +11,13 @@ xwidthna width_foot late_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.
 xwidthnb width_foot pulse vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps it running after pulse returns, so the ramp never floats mid-way
 xwidthp width_ramp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fast reset at the falling clock edge
 xwidthc width_ramp vss cap_cmim w=11.4u l=11.4u $ 197 fF ramp capacitor
-xpulsena pulse_s width_ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak series pair, so the threshold sits above vdd/2 at every corner
-xpulsenb pulse_raw clk pulse_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak series pair, so the threshold sits above vdd/2 at every corner
+xpulsena pulse_s width_ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak series pair, so the threshold stays near vdd/2 at every corner
+xpulsenb pulse_raw clk pulse_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak series pair, so the threshold stays near vdd/2 at every corner
 xpulsepa pulse_raw width_ramp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight times the series pair
 xpulsepb pulse_raw clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds pulse_raw high while clk is low
-xpulsebufan pulse_n pulse_raw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ squares up the skewed NAND
-xpulsebufap pulse_n pulse_raw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ squares up the skewed NAND
-xpulsebufbn pulse pulse_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the advance stage and two gates
+xpulsebufan pulse_n pulse_raw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the skewed NAND only drives this inverter
+xpulsebufap pulse_n pulse_raw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS twice the NMOS for equal edges
+xpulsebufbn pulse pulse_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the advance stage, the discharge and two gates
 xpulsebufbp pulse pulse_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
 
 * ADVANCE
@@ -34,21 +34,19 @@ xsamplena sample_s pulse_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad
 xsamplenb sample_n pulse sample_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both bottom-plate gates
 xsamplepa sample_n pulse_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both bottom-plate gates
 xsamplepb sample_n pulse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both bottom-plate gates
-xwindowna window_n pulse_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one inverter
-xwindownb window_n pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one inverter
+xwindowna window_n pulse_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives two inverters
+xwindownb window_n pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives two inverters
 xwindowpa window_s pulse_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, four times the NMOS
 xwindowpb window_n pulse window_s vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, four times the NMOS
 
 * GAP
-* block keeps the top-plate gates shut from window_n rising until two slow stages after it
+* block keeps the top-plate gates shut from window_n rising until one slow stage after it
 * falls. gap opens the select latch only once p1 and p2 have both fallen, and closes as
 * soon as window_n falls, so it always lies inside block.
 xwindown window window_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives three gates
 xwindowp window window_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
-xlagan window_lag_n window vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow stage, holds block past the closing of gap
-xlagap window_lag_n window vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow stage, holds block past the closing of gap
-xlagbn window_lag window_lag_n vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow stage, holds block past the closing of gap
-xlagbp window_lag window_lag_n vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow stage, holds block past the closing of gap
+xlagn window_lag window_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow stage, holds block past the closing of gap
+xlagp window_lag window_n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow stage, holds block past the closing of gap
 xblockna block_s window vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both top-plate gates
 xblocknb block window_lag block_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives both top-plate gates
 xblockpa block window vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both top-plate gates
@@ -126,7 +124,8 @@ xp2dcompn p2db p2d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xp2dcompp p2db p2d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as p1d
 
 * WIRING
-* wire estimate
+* wire estimate; the top-plate phases run across dsh, hpnet and cmfb, the bottom-plate
+* phases across dsh only
 cwp1 p1 vss 100f
 cwp1b p1b vss 100f
 cwp2 p2 vss 100f
