@@ -7,14 +7,14 @@ xclkinv clk_n clk vdd vss sg13g2_inv_1
 xtie one vdd vss sg13g2_tiehi
 
 * RESET SYNCHRONISER
-* cleared at once by rst_n, released through two flops; the third flop marks the release
+* Cleared at once by rst_n and released through two flops. The third flop marks the release.
 xsync1 sync1 clk_n one rst_n vdd vss sg13g2_dfrbpq_1
 xsync2 run clk_n sync1 rst_n vdd vss sg13g2_dfrbpq_1
 xsync3 ran ran_n clk_n run rst_n vdd vss sg13g2_dfrbp_1
 
 * PHASE DIVIDER
-* ph has no clear, so it keeps toggling under reset and the damping and CMFB keep running;
-* the cycle after release loads it with 1, which makes path A the next to track
+* ph has no clear, so it keeps toggling under reset and the damping and CMFB keep running.
+* The cycle after release loads it with 1, which makes path A the next to track.
 xload load_n run ran_n vdd vss sg13g2_nand2_1
 xnext ph_next ph_q load_n vdd vss sg13g2_nand2_1
 xphase ph_q clk_n ph_next one vdd vss sg13g2_dfrbpq_1

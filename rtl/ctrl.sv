@@ -26,7 +26,7 @@ module ctrl (
   assign load = run & ~ran;
 
   // PHASE DIVIDER
-  // ph has no reset, so it keeps toggling while rst_n is low; the first clock after the
+  // ph has no reset, so it keeps toggling while rst_n is low. The first clock after the
   // release loads 1, which makes path A the next to track.
   always_ff @(negedge clk) begin
     ph <= load | ~ph;
