@@ -81,3 +81,6 @@ shared 8-core machine (schematic), with CPU time from /usr/bin/time.
   going to 1 anyway, so a missing load would have passed. The bench now releases rst_n twice,
   an odd number of clocks apart, and prints `load_checked`, which is 1 only when ph stood high
   before a load edge.
+- The ctrlclk bench takes about 130 s a corner on the shared machine. A maximum time step of
+  1 ns cut that to 46 s with the figures within 6 ps, but stopped with "timestep too small" at
+  ss 1.32 V -40 C (node xctrl.ph_next, 1.55 us), so the bench keeps the 0.1 ns step.
