@@ -3,61 +3,10 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, print_figures, read_columns, run_dir
+from measure import MeasureError, crossings, gaps, last_before, print_figures, read_columns, run_dir, select_margins
 
 NAMES = ["clk", "rst_n", "ph", "run", "p1", "p1d", "p2", "p2d", "gap", "select"]
 SETTLED = 150e-9  # ctrlclk.sp: the first clocks are left out of the margins
-
-
-def crossings(t, v, level, direction=0):
-    """Times at which v crosses level: rising (+1), falling (-1) or both (0), interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    above = v >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
-def last_before(times, moment):
-    earlier = times[times < moment]
-    return earlier[-1] if len(earlier) else None
-
-
-def gaps(opens, closes, after):
-    """(open, close) pairs of a signal that is high only in short gaps, from `after` on."""
-    pairs = []
-    for start in opens[opens > after]:
-        ends = closes[closes > start]
-        if len(ends) == 0:
-            break
-        pairs.append((start, ends[0]))
-    if not pairs:
-        raise MeasureError("no complete gap after the settling time")
-    return pairs
-
-
-def select_margins(pairs, ph_times, select_times, end):
-    """Worst time from ph's last move to a gap's opening, and from select's last move to its closing.
-
-    ph must not move from the opening to the closing, and select must not move from the closing
-    until the next gap opens, so a move there reads as a negative margin.
-    """
-    worst_ph = worst_latch = None
-    for number, (start, stop) in enumerate(pairs):
-        ph_last = last_before(ph_times, stop)
-        following = pairs[number + 1][0] if number + 1 < len(pairs) else end
-        select_last = last_before(select_times, following)
-        if ph_last is None or select_last is None:
-            raise MeasureError(f"no ph or select crossing before the gap at {start:.4e}")
-        margin_ph = start - ph_last
-        margin_latch = stop - select_last
-        worst_ph = margin_ph if worst_ph is None else min(worst_ph, margin_ph)
-        worst_latch = margin_latch if worst_latch is None else min(worst_latch, margin_latch)
-    return worst_ph, worst_latch
 
 
 def high_at(rises, falls, moment):

@@ -27,7 +27,7 @@ vground ground 0 0.25
 vout out 0 0.55
 vcm cm 0 0.45
 xdsh sig sig sig sig sig p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 dsh
-xhpnet sig sig ground ground out out ground out p1 p1b p2 p2b vdd 0 hpnet
+xhpnet sig sig ground ground out out ground out p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 hpnet
 xcmfb out out cm out cm p1 p1b p2 p2b vdd 0 cmfb
 
 .control

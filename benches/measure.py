@@ -438,38 +438,62 @@ def phase_margin(f, loop):
 
 # CHAIN PROBES
 
-def crossings(t, v, level, rising):
-    """Times at which v crosses level upwards (rising) or downwards, interpolated."""
+def crossings(t, v, level, direction=0):
+    """Times at which v crosses level: rising (+1), falling (-1) or both (0), interpolated."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if rising:
-        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    above = v >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def select_margins(t, ph, select, gap, level, start=0.0):
-    """Worst time from ph's last change to each gap opening, and from the select's last change
-    to each gap closing, in ns. Gaps before `start` or before ph's first change are left out."""
-    ph_edges = np.sort(np.concatenate([crossings(t, ph, level, True), crossings(t, ph, level, False)]))
-    select_edges = np.sort(np.concatenate([crossings(t, select, level, True), crossings(t, select, level, False)]))
-    opens = crossings(t, gap, level, True)
-    closes = crossings(t, gap, level, False)
-    if len(ph_edges) == 0 or len(select_edges) == 0:
-        raise MeasureError("ph or the select never changes")
-    first = max(start, ph_edges[0])
-    before_open = [opening - ph_edges[ph_edges < opening][-1] for opening in opens if opening > first]
-    before_close = []
-    for closing in closes:
-        if closing <= first:
-            continue
-        earlier = select_edges[select_edges < closing]
-        if len(earlier):
-            before_close.append(closing - earlier[-1])
-    if not before_open or not before_close:
-        raise MeasureError("no gap after ph starts to toggle")
-    return min(before_open) * 1e9, min(before_close) * 1e9
+def last_before(times, moment):
+    earlier = times[times < moment]
+    return earlier[-1] if len(earlier) else None
+
+
+def gaps(opens, closes, after):
+    """(open, close) pairs of a signal that is high only in short gaps, from `after` on."""
+    pairs = []
+    for start in opens[opens > after]:
+        ends = closes[closes > start]
+        if len(ends) == 0:
+            break
+        pairs.append((start, ends[0]))
+    if not pairs:
+        raise MeasureError("no complete gap after the settling time")
+    return pairs
+
+
+def select_margins(pairs, ph_times, select_times, end):
+    """Worst time from ph's last move to a gap's opening, and from select's last move to its closing.
+
+    ph must not move from the opening to the closing, and select must not move from the closing
+    until the next gap opens, so a move there reads as a negative margin.
+    """
+    worst_ph = worst_latch = None
+    for number, (start, stop) in enumerate(pairs):
+        ph_last = last_before(ph_times, stop)
+        following = pairs[number + 1][0] if number + 1 < len(pairs) else end
+        select_last = last_before(select_times, following)
+        if ph_last is None or select_last is None:
+            raise MeasureError(f"no ph or select crossing before the gap at {start:.4e}")
+        margin_ph = start - ph_last
+        margin_latch = stop - select_last
+        worst_ph = margin_ph if worst_ph is None else min(worst_ph, margin_ph)
+        worst_latch = margin_latch if worst_latch is None else min(worst_latch, margin_latch)
+    return worst_ph, worst_latch
+
+
+def select_margins_of(t, ph, select, gap, level, after):
+    """Select margins in ns of a record, from the gaps that open after `after`."""
+    pairs = gaps(crossings(t, gap, level, 1), crossings(t, gap, level, -1), after)
+    margin_ph, margin_latch = select_margins(pairs, crossings(t, ph, level), crossings(t, select, level), t[-1])
+    return margin_ph * 1e9, margin_latch * 1e9
 
 
 def ota_headroom(raw, times, cell="xdut.xota"):

@@ -10,6 +10,7 @@ BENCHES = os.path.join(HERE, "..", "benches")
 sys.path.insert(0, BENCHES)
 
 import ctrlclk  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NS = 1e-9
@@ -32,9 +33,9 @@ def square(t, rises, falls, start=0.0, edge=0.1 * NS):
 def test_crossings_interpolate_and_keep_direction():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
-    assert ctrlclk.crossings(t, v, 0.25, 1) == pytest.approx([0.25])
-    assert ctrlclk.crossings(t, v, 0.25, -1) == pytest.approx([2.75])
-    assert ctrlclk.crossings(t, v, 0.25) == pytest.approx([0.25, 2.75])
+    assert measure.crossings(t, v, 0.25, 1) == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, -1) == pytest.approx([2.75])
+    assert measure.crossings(t, v, 0.25) == pytest.approx([0.25, 2.75])
 
 
 # SELECT MARGINS
@@ -43,22 +44,22 @@ def test_select_margins_pick_the_worse_gap_in_either_order():
     ph = np.array([10.0, 110.0])
     select = np.array([53.0, 152.5])
     early = [(51.0, 54.0), (151.0, 154.0)]
-    margin_ph, margin_latch = ctrlclk.select_margins(early, ph, select, 200.0)
+    margin_ph, margin_latch = measure.select_margins(early, ph, select, 200.0)
     assert margin_ph == pytest.approx(41.0)
     assert margin_latch == pytest.approx(1.0)
     swapped = np.array([53.0, 152.0])
-    margin_ph, margin_latch = ctrlclk.select_margins(early, np.array([20.0, 110.0]), swapped, 200.0)
+    margin_ph, margin_latch = measure.select_margins(early, np.array([20.0, 110.0]), swapped, 200.0)
     assert margin_ph == pytest.approx(31.0)
     assert margin_latch == pytest.approx(1.0)
 
 
 def test_ph_moving_inside_the_gap_reads_negative():
-    margin_ph, _ = ctrlclk.select_margins([(51.0, 54.0)], np.array([10.0, 52.0]), np.array([53.0]), 100.0)
+    margin_ph, _ = measure.select_margins([(51.0, 54.0)], np.array([10.0, 52.0]), np.array([53.0]), 100.0)
     assert margin_ph == pytest.approx(-1.0)
 
 
 def test_select_moving_after_the_gap_reads_negative():
-    _, margin_latch = ctrlclk.select_margins([(51.0, 54.0), (151.0, 154.0)], np.array([10.0, 110.0]),
+    _, margin_latch = measure.select_margins([(51.0, 54.0), (151.0, 154.0)], np.array([10.0, 110.0]),
                                              np.array([52.0, 60.0, 152.0]), 200.0)
     assert margin_latch == pytest.approx(-6.0)
 

@@ -343,21 +343,21 @@ def clock_record(ph_delays, select_delays, gap=2e-9, step=10e-12, periods=4):
     return t, ph, select, gate
 
 
-def test_select_margins_known_answer_in_both_orders():
+def test_select_margins_of_a_record_in_both_orders():
     for ph_delays, select_delays in (([1e-9, 3e-9, 1e-9, 1e-9], [0.5e-9, 0.5e-9, 1.5e-9, 0.5e-9]),
                                      ([3e-9, 1e-9, 1e-9, 1e-9], [1.5e-9, 0.5e-9, 0.5e-9, 0.5e-9])):
         t, ph, select, gate = clock_record(ph_delays, select_delays)
-        before_open, before_close = measure.select_margins(t, ph, select, gate, 0.6)
+        before_open, before_close = measure.select_margins_of(t, ph, select, gate, 0.6, 0.0)
         assert before_open == pytest.approx(50.2 - 3.0, abs=0.02)
         assert before_close == pytest.approx(2.0 - 1.5, abs=0.02)
 
 
-def test_select_margins_need_toggling_signals():
+def test_select_margins_of_a_record_need_gaps_and_edges():
     t, ph, select, gate = clock_record([1e-9] * 4, [0.5e-9] * 4)
     with pytest.raises(MeasureError):
-        measure.select_margins(t, np.zeros_like(t), select, gate, 0.6)
+        measure.select_margins_of(t, np.zeros_like(t), select, gate, 0.6, 0.0)
     with pytest.raises(MeasureError):
-        measure.select_margins(t, ph, select, np.zeros_like(t), 0.6)
+        measure.select_margins_of(t, ph, select, np.zeros_like(t), 0.6, 0.0)
 
 
 def test_ota_headroom_picks_the_worst_device_in_either_order():
