@@ -3,9 +3,8 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, compare_held, double_injection, phase_margin, print_figures, read_complex,
-                     run_dir)
-from ngrun import run_settled_then_held
+from measure import MeasureError, double_injection, phase_margin, read_complex, run_dir
+from ngrun import finish_held, run_settled_then_held
 
 CASES = ["phase_load", "phase", "gap_load", "gap"]
 
@@ -34,12 +33,7 @@ def main():
         figures[f"ugf_{case}_mhz"] = differential[case][1] / 1e6
         figures[f"cm_pm_{case}_deg"] = common[case][0]
         figures[f"cm_ugf_{case}_mhz"] = common[case][1] / 1e6
-    worst, levels = compare_held(folder, "held_op.dat", "settled.dat")
-    figures.update(levels)
-    figures["op_delta_mv"] = worst
-    print_figures(figures)
-    if worst > 5.0:
-        sys.exit(f"loop: held operating point differs from the settled transient by {worst:.1f} mV")
+    finish_held(folder, figures, "loop")
 
 
 if __name__ == "__main__":

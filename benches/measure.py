@@ -513,6 +513,22 @@ def ota_headroom(raw, times, cell="xdut.xota"):
     return worst
 
 
+def probe_figures(folder, times, after=400e-9):
+    """Select margins and the OTA's worst headroom of a chain transient, from the probes it wrote."""
+    raw = read_raw(os.path.join(folder, "probes.raw"))
+    names = ["time", "v(ph)", "v(xdut.xclkgen.gap)", "v(xdut.xclkgen.select)"]
+    missing = [name for name in names if name not in raw]
+    if missing:
+        raise MeasureError(f"probes.raw has no {', '.join(missing)}")
+    t = raw["time"]
+    level = 0.5 * raw["v(ph)"].max()
+    margin_ph, margin_latch = select_margins_of(t, raw["v(ph)"], raw["v(xdut.xclkgen.select)"],
+                                                raw["v(xdut.xclkgen.gap)"], level, after)
+    headroom, device = ota_headroom(raw, times)
+    print(f"worst OTA device: {device}")
+    return {"select_margin_ph_ns": margin_ph, "select_margin_latch_ns": margin_latch, "ota_headroom_mv": headroom}
+
+
 # HELD OPERATING POINT AGAINST THE SETTLED TRANSIENT
 
 HELD_NODES = ["gp", "gn", "xp", "xn", "cmc", "outp", "outn"]

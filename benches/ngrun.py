@@ -1,7 +1,8 @@
 import os
 import subprocess
+import sys
 
-from measure import MeasureError, settled_mean
+from measure import MeasureError, compare_held, print_figures, probe_figures, sample_times, settled_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -43,3 +44,15 @@ def run_settled_then_held(body, name, folder):
     run("settled.cir", "settled.sp", folder)
     xlevel = settled_mean(folder, "settled.dat", ["xp", "xn"])
     run(body, name, folder, params={"xlevel": xlevel})
+
+
+def finish_held(folder, figures, bench):
+    """Print the figures with the held point against the settled transient and the settled
+    transient's probes, and fail when the held point is more than 5 mV off."""
+    worst, levels = compare_held(folder, "held_op.dat", "settled.dat")
+    figures.update(levels)
+    figures["op_delta_mv"] = worst
+    figures.update(probe_figures(folder, sample_times(50.5e-9 + 79e-7, 2)))
+    print_figures(figures)
+    if worst > 5.0:
+        sys.exit(f"{bench}: held operating point differs from the settled transient by {worst:.1f} mV")

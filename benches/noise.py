@@ -2,10 +2,10 @@ import math
 import os
 import sys
 
-from measure import (BOLTZMANN, FS, MeasureError, band_rms_gain, chain_capacitors, compare_held,
-                     contribution_rms, frozen_cd_response, frozen_ci_response, highpass_response, integrate_psd, noise_sum_uv, print_figures,
+from measure import (BOLTZMANN, FS, MeasureError, band_rms_gain, chain_capacitors, contribution_rms,
+                     frozen_cd_response, frozen_ci_response, highpass_response, integrate_psd, noise_sum_uv,
                      read_columns, read_noise_totals, run_dir, sharing_response)
-from ngrun import run_settled_then_held
+from ngrun import finish_held, run_settled_then_held
 
 BAND = (10e3, 5e6)
 OTA = ".xota."
@@ -47,12 +47,7 @@ def main():
     }
     figures = {"noise_uvrms": noise_sum_uv(parts)}
     figures.update({f"noise_{name}_uv": value for name, value in parts.items()})
-    worst, levels = compare_held(folder, "held_op.dat", "settled.dat")
-    figures.update(levels)
-    figures["op_delta_mv"] = worst
-    print_figures(figures)
-    if worst > 5.0:
-        sys.exit(f"noise: held operating point differs from the settled transient by {worst:.1f} mV")
+    finish_held(folder, figures, "noise")
 
 
 if __name__ == "__main__":

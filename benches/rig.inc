@@ -24,7 +24,7 @@ rinp sinp inp 50
 rinn sinn inn 50
 
 * DEVICE AND NEXT-STAGE LOAD
-xctrl clk rst_n ph vdd 0 ctrl
+xctrl clk rst_n ph vdd 0 ctrl_cosim
 xdut inp inn outp outn clk ph iref vdd 0 rxfe_core
 xloadp outp 0 cap_cmim w=25.767u l=25.767u
 xloadn outn 0 cap_cmim w=25.767u l=25.767u

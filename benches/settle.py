@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, chain_capacitors, charge_step_error_pct, print_figures, read_columns, run_dir, settle_ns
+from measure import (MeasureError, chain_capacitors, charge_step_error_pct, print_figures, probe_figures, read_columns,
+                     run_dir, sample_times, settle_ns)
 
 FIRST_EDGE = 50.5e-9  # rig.inc: first rising clk edge
 EDGE = FIRST_EDGE + 30e-7  # the edge that samples the step; the next period drives it out
@@ -34,9 +35,11 @@ def main():
     error = charge_step_error_pct(caps["ch"], caps["ci"], caps["cf"], caps["cd"], step,
                                   np.interp(before, t, difference), np.interp(end, t, difference))
 
-    print_figures({"settle_ns": settle_ns(t, difference, start, end),
-                   "step_v": float(np.interp(end, t, difference) - np.interp(start, t, difference)),
-                   "static_error_pct": error})
+    figures = {"settle_ns": settle_ns(t, difference, start, end),
+               "step_v": float(np.interp(end, t, difference) - np.interp(start, t, difference)),
+               "static_error_pct": error}
+    figures.update(probe_figures(folder, sample_times(FIRST_EDGE + 10e-7, 22)))
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 import os
 import sys
 
-from measure import (MeasureError, decay_corner_khz, expected_corner_khz, print_figures, read_columns,
-                     run_dir, sample, sample_times, chain_capacitors)
+from measure import (MeasureError, chain_capacitors, decay_corner_khz, expected_corner_khz, print_figures,
+                     probe_figures, read_columns, run_dir, sample, sample_times)
 
 FIRST_EDGE = 50.5e-9  # rig.inc: first rising clk edge
 STEP_EDGE = 30        # the first sampling edge after the step at 3 us
@@ -15,13 +15,15 @@ def main():
     t, outp = columns["outp"]
     difference = outp - columns["outn"][1]
     base = sample(t, difference, sample_times(FIRST_EDGE + (STEP_EDGE - 10) * 1e-7, 10)).mean()
-    after = sample(t, difference, sample_times(FIRST_EDGE + (STEP_EDGE + 1) * 1e-7, 40)) - base
+    times = sample_times(FIRST_EDGE + (STEP_EDGE + 1) * 1e-7, 40)
+    after = sample(t, difference, times) - base
     corner = decay_corner_khz(after[list(FIT)])
 
     caps = chain_capacitors(os.path.join(folder, "cells.spice"))
     expected = expected_corner_khz(caps["cf"], caps["cd"])
-    print_figures({"corner_khz": corner, "expected_khz": expected,
-                   "corner_error_pct": 100 * (corner - expected) / expected})
+    figures = {"corner_khz": corner, "expected_khz": expected, "corner_error_pct": 100 * (corner - expected) / expected}
+    figures.update(probe_figures(folder, times))
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,9 @@
 * tone: 1.015625 MHz at 0.4 Vpp differential, 256 clocks
 .include $ROOT/cells/rxfe.sp
 .include $ROOT/benches/rig.inc
+.include $ROOT/benches/ctrl_cosim.inc
+.model ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=10p)
+.include $ROOT/benches/probes.inc
 
 vdd vdd 0 {vdd}
 vinp sinp 0 sin(0.2 0.1 1.015625e6)
@@ -10,6 +13,7 @@ vinn sinn 0 sin(0.2 -0.1 1.015625e6)
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
 tran 1n 25.66u
+write probes.raw
 wrdata tone.dat v(outp) v(outn) v(inp) v(inn)
 .endc
 .end
