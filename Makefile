@@ -9,7 +9,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: rtl
 	@test -f signoff/pending && cat signoff/pending || true
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
