@@ -72,29 +72,33 @@ xchbn14 tbn bbn cap_cmim w=12.857u l=12.857u
 xchbn15 tbn bbn cap_cmim w=12.857u l=12.857u
 xchbn16 tbn bbn cap_cmim w=12.857u l=12.857u
 
-* PATH A: TRACKS IN P1, DRIVES X IN P2
+* PATH A: TRACKS IN P1, DRIVES X IN P2D
 xtgap inp p1 tap p1b vdd vss dsh_tgin
 xtgan inn p1 tan p1b vdd vss dsh_tgin
+xtdap tap p1b vss dsh_topdummy
+xtdan tan p1b vss dsh_topdummy
 xbsap bap p1d vcms vss dsh_bottom
 xbsan ban p1d vcms vss dsh_bottom
 xbdap bap p1db vss dsh_dummy
 xbdan ban p1db vss dsh_dummy
 xbrap bap p2 vcms vss dsh_return
 xbran ban p2 vcms vss dsh_return
-xxap tap p2 xp p2b vdd vss dsh_tgx
-xxan tan p2 xn p2b vdd vss dsh_tgx
+xxap tap p2d xp p2db vdd vss dsh_tgx
+xxan tan p2d xn p2db vdd vss dsh_tgx
 
-* PATH B: TRACKS IN P2, DRIVES X IN P1
+* PATH B: TRACKS IN P2, DRIVES X IN P1D
 xtgbp inp p2 tbp p2b vdd vss dsh_tgin
 xtgbn inn p2 tbn p2b vdd vss dsh_tgin
+xtdbp tbp p2b vss dsh_topdummy
+xtdbn tbn p2b vss dsh_topdummy
 xbsbp bbp p2d vcms vss dsh_bottom
 xbsbn bbn p2d vcms vss dsh_bottom
 xbdbp bbp p2db vss dsh_dummy
 xbdbn bbn p2db vss dsh_dummy
 xbrbp bbp p1 vcms vss dsh_return
 xbrbn bbn p1 vcms vss dsh_return
-xxbp tbp p1 xp p1b vdd vss dsh_tgx
-xxbn tbn p1 xn p1b vdd vss dsh_tgx
+xxbp tbp p1d xp p1db vdd vss dsh_tgx
+xxbn tbn p1d xn p1db vdd vss dsh_tgx
 
 * WIRING
 * wire estimate
@@ -137,9 +141,19 @@ xn a g a vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 xn a g b vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 .ends
 
+* TOP-PLATE DUMMY
+* The input NMOS leaves part of its channel charge on the top plate after the bottom plate has
+* opened, about -70 to -113 mV of kick without this dummy. 25 um on the complement of the track
+* phase brings it to +6 mV at ss_cold and -13 mV at ff_hot, so bottom-plate asymmetry matters less.
+.subckt dsh_topdummy a g vss
+xn a g a vss sg13_lv_nmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+.ends
+
 * X SWITCH
-* 20 um: under 100 ohm near 0.2 V, small beside CH in series with CI
+* 1.5 um: 1.2 kohm at 0.2 V and 2.1 kohm at 0.3 V at ss_cold, 2.7 ns with CH in series with CI.
+* It opens on the advanced phase, before the return switch, so only its own small release
+* reaches X and the return switch's charge lands on the isolated CH.
 .subckt dsh_tgx a g b gb vdd vss
-xn a g b vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xp a gb b vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xn a g b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xp a gb b vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends
