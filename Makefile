@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep
+.PHONY: test pytest signoff tone sweep layout gds layout_png
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -9,7 +9,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -f signoff/pending && cat signoff/pending || true
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -21,3 +21,21 @@ tone:
 sweep:
 	signoff sim signoff/rxfe.toml switch_sweep --corner ss_cold
 	python3 scripts/plot_sweep.py build/signoff/rxfe.sim.switch_sweep/spec/switch_sweep/ss_cold/switch_sweep.dat doc/switch_sweep.png
+
+# dsh layout from its script: GDS, the project's rule figures, then the extraction's device
+# counts and plate capacitances
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dsh.tcl > magic.log 2>&1
+	test -s build/layout/dsh.gds
+
+layout: gds
+	python3 scripts/layout_rules.py build/layout/dsh.gds dsh
+	signoff extract signoff/dsh.toml dsh
+	python3 scripts/layout_rules.py --plates build/extracted/dsh.spice cells/dsh.sp
+
+# picture of the drawn dsh for the documents
+layout_png: gds
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; v = lay.LayoutView(); v.load_layout("build/layout/dsh.gds", 0); v.load_layer_props("$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"); v.max_hier(); v.zoom_fit(); v.save_image("doc/dsh_layout.png", 900, 900)'

@@ -100,19 +100,6 @@ xbrbn bbn p1 vcms vss dsh_return
 xxbp tbp p1d xp p1db vdd vss dsh_tgx
 xxbn tbn p1d xn p1db vdd vss dsh_tgx
 
-* WIRING
-* wire estimate
-cwinp inp vss 40f
-cwinn inn vss 40f
-cwtap tap vss 15f
-cwtan tan vss 15f
-cwtbp tbp vss 15f
-cwtbn tbn vss 15f
-cwbap bap vss 15f
-cwban ban vss 15f
-cwbbp bbp vss 15f
-cwbbn bbn vss 15f
-
 .ends
 
 * INPUT SWITCH
