@@ -8,6 +8,8 @@ from measure import MeasureError, print_figures, read_columns, run_dir, sample
 AFTER = 0.6e-6    # the input and X have settled by then
 HOLD = 1.5e-9     # X is read this long after its switch opens, while both X switches are open
 COUNT = 3         # ends of drive a path
+BEFORE = 0.3e-9   # top plate read this long before the input switch opens, after the bottom plate has
+SETTLED = 1.0e-9  # and this long after, before the next phase starts
 
 
 def falling(t, v, level, after):
@@ -27,12 +29,26 @@ def ab_offset(t, x, p1d, p2d):
     return level_a - level_b
 
 
+def kick(t, top, track):
+    """Mean step of a floating top plate as its input switch opens (the falling edges of TRACK)."""
+    level = 0.5 * track.max()
+    opens = falling(t, track, level, AFTER)
+    if len(opens) < COUNT:
+        raise MeasureError(f"{len(opens)} input switch openings after {AFTER:.1e} s, {COUNT} needed")
+    opens = opens[-COUNT:]
+    return (sample(t, top, opens + SETTLED) - sample(t, top, opens - BEFORE)).mean()
+
+
 def main():
-    columns = read_columns(os.path.join(run_dir(), "dsh_offset.dat"), ["xp", "xn", "p1d", "p2d"])
+    names = ["xp", "xn", "p1d", "p2d", "p1", "p2", "tap", "tan", "tbp", "tbn"]
+    columns = read_columns(os.path.join(run_dir(), "dsh_offset.dat"), names)
     t = columns["xp"][0]
     x = columns["xp"][1] - columns["xn"][1]
     offset = ab_offset(t, x, columns["p1d"][1], columns["p2d"][1])
-    print_figures({"ab_offset_uv": abs(offset) * 1e6, "x_v": float(np.interp(t[-1], t, x))})
+    kicks = [kick(t, columns[plate][1], columns[track][1])
+             for plate, track in (("tap", "p1"), ("tan", "p1"), ("tbp", "p2"), ("tbn", "p2"))]
+    print_figures({"ab_offset_uv": abs(offset) * 1e6, "x_v": float(np.interp(t[-1], t, x)),
+                   "kick_mv": 1e3 * max(kicks, key=abs)})
 
 
 if __name__ == "__main__":
