@@ -22,8 +22,8 @@ sweep:
 	signoff sim signoff/rxfe.toml switch_sweep --corner ss_cold
 	python3 scripts/plot_sweep.py build/signoff/rxfe.sim.switch_sweep/spec/switch_sweep/ss_cold/switch_sweep.dat doc/switch_sweep.png
 
-# dsh layout from its script: GDS, the project's rule figures, then the extraction's device
-# counts and plate capacitances
+# dsh layout from its script: GDS, the project's rule figures, the extraction with its fingers
+# merged (the netlist that the benches simulate), its device counts and plate capacitances
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 gds:
@@ -33,7 +33,8 @@ gds:
 
 layout: gds
 	python3 scripts/layout_rules.py build/layout/dsh.gds dsh
-	signoff extract signoff/dsh.toml dsh
+	signoff extract signoff/dsh.toml -D merged= dsh
+	python3 layout/merge_fingers.py build/extracted/dsh.spice build/extracted/dsh_merged.spice
 	python3 scripts/layout_rules.py --plates build/extracted/dsh.spice cells/dsh.sp
 
 # picture of the drawn dsh for the documents

@@ -213,3 +213,57 @@ def test_missing_or_empty_extraction_fails(tmp_path):
     (tmp_path / "bare.sp").write_text(".subckt dsh tap vss\nX0 tap vss cap_cmim l=1u w=1u\n.ends\n")
     with pytest.raises(layout_rules.RuleError):
         layout_rules.plates(str(tmp_path / "bare.sp"), schematic)
+
+
+# MERGED FINGERS
+
+sys.path.insert(0, os.path.join(HERE, "..", "layout"))
+import merge_fingers  # noqa: E402
+
+FINGERS = """.subckt dsh a b g vss
+X0 a g b vss sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u
+X1 b g a vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u
++ l=0.13u
+X2 a g b vss sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u
+X3 a h b vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1.5u l=0.13u
+X4 a h a vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=2u l=0.13u
+C0 a vss 2f
+.ends
+"""
+
+
+def merged(text=FINGERS):
+    lines, fingers, devices = merge_fingers.merge(text.splitlines(keepends=True))
+    return [line.split() for line in lines], fingers, devices
+
+
+def test_parallel_fingers_become_one_device():
+    lines, fingers, devices = merged()
+    assert (fingers, devices) == (5, 3)
+    first = next(fields for fields in lines if fields[0] == "X0")
+    parameters = dict(field.split("=") for field in first[6:])
+    assert parameters["w"] == "15u" and parameters["ng"] == "3"
+    # junction areas follow the nets whichever way each finger was turned
+    assert float(parameters["ad"].rstrip("p")) == pytest.approx(1.7 + 0.95 + 0.95)
+    assert float(parameters["as"].rstrip("p")) == pytest.approx(0.95 + 0.95 + 1.7)
+
+
+def test_other_gates_and_shorted_dummies_stay_apart():
+    lines, _, _ = merged()
+    names = [fields[0] for fields in lines if len(fields) > 5 and fields[5].startswith("sg13")]
+    assert names == ["X0", "X3", "X4"]
+    dummy = dict(field.split("=") for field in next(fields for fields in lines if fields[0] == "X4")[6:])
+    assert float(dummy["ad"].rstrip("p")) == pytest.approx(2.0)
+    assert float(dummy["as"].rstrip("p")) == pytest.approx(2.0)
+
+
+def test_capacitors_are_kept():
+    lines, _, _ = merged()
+    assert ["C0", "a", "vss", "2f"] in lines
+
+
+def test_garbled_finger_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merged(FINGERS.replace("w=1.5u", "w=wide"))
+    with pytest.raises(merge_fingers.MergeError):
+        merged(FINGERS.replace(" pd=3u", ""))

@@ -1,0 +1,71 @@
+# dsh layout
+
+The layout is drawn by `layout/dsh.tcl` in Magic with the kit's device generators
+(`make layout`). The four hold capacitors are a 13 by 10 array of 250 fF cap_cmim units
+(w = l = 12.86 um after the 5 nm grid), one capacitor to a column:
+
+    D  AP BP D  AN BN D  BN AN D  BP AP D
+
+with a dummy row at the top and bottom. Every capacitor has its two columns placed
+symmetrically about the middle dummy column, so the four share one centroid. Each plate is
+one strip (Metal5 below, TopMetal1 above), so a column needs no routing inside the array.
+Every active column has one dummy and one active neighbour, and the pattern maps onto
+itself when A and B or p and n are exchanged, so all eight plates see the same couplings
+and not just the same total.
+
+The top plates leave north on TopMetal2 over the dummy row, and the bottom plates leave
+south on Metal4 under it. Each plate net has a line (TopMetal1 north, Metal3 south) that
+joins its two columns. The lines lie between vss shields in the order vss, A+, B+, vss,
+A-, B-, vss, and every column exit crosses all of them. One column of each capacitor goes
+on to its switch group, so the four groups on each side are copies at the same place
+relative to their column.
+
+| side | devices of each group |
+|---|---|
+| north (top plate) | X switch NMOS, input NMOS, top-plate dummy, then input PMOS and X switch PMOS in one NWell |
+| south (bottom plate) | sampling switch, half-size dummy, return switch |
+
+Every MOS is drawn in 5 um fingers with the generator's joined gates. A Metal3 bus over each
+half of a device collects one terminal's strips. Substrate ties run under every NMOS row
+and an N+ tie inside every NWell. The phase lines run above and below the switch rows, each
+between two vss shields, and the six phases used on both sides meet on Metal4 risers west
+of the array, each between two vss risers.
+
+## Results
+
+Figures come from the extracted layout unless marked schematic.
+
+| figure | value | run |
+|---|---|---|
+| DRC (kit's KLayout deck) | no violation | `signoff run signoff/dsh.toml` |
+| LVS | 96 devices and 15 ports match | same |
+| extracted MOS, schematic MOS | 276, 32 (every finger a device) | `make layout` |
+| extracted cap_cmim, schematic | 130 (66 shorted dummies), 64 | `make layout` |
+| top-plate capacitance, A+ A- B+ B- (fF) | 184.63, 184.46, 184.63, 184.46 | `make layout` |
+| bottom-plate capacitance, A+ A- B+ B- (fF) | 183.49, 182.48, 182.48, 182.49 | `make layout` |
+| largest N+ distance to a substrate tie (LU.b, at most 20 um) | 6.18 um | `make layout` |
+| narrowest space beside a wide line: Metal1, 3, 4, 5 | 5.71, 0.60, 0.34, 0.60 um | `make layout` |
+| narrowest space beside lines past 10 um, Metal5 (rule 0.6 um) | 0.60 um | `make layout` |
+
+The plate capacitances count every extracted capacitor on the net, to any other net. The
+extraction gives each shorted dummy MOS the diffusion area of its whole net, so the junction
+area of every plate reads about 28 um2 (top) and 15 um2 (bottom) above the drawn one. It is
+the same on all four plates.
+
+## Faults met
+
+- The gate stub of a device with an even number of fingers sat between two via pads of the
+  generator's gate bar and left a 5 nm notch (M2.b, 40 places). A stub now sits on a pad.
+- The first extraction gave an A/B offset of 104 uV at X at tt (`ab_offset` row, limit
+  50 uV), against 0.08 uV on the schematic. Every plate had nearly the same total
+  capacitance, within 1 fF, but not the same couplings. The phase line next to the switch
+  rows coupled 0.15 fF more to one path's plates than the other's, and the column pattern
+  then in use (D AP BP AN BN D BN AN BP AP D) gave A+ a dummy neighbour where B+ had an
+  active one. A plate that floats after sampling turns 0.1 fF against a 1.2 V phase step
+  into about 30 uV. Shields between the phase lines and the present column pattern brought
+  the offset to 48 uV.
+- The rest came from the Metal4 riser of p1, which ran 2 um from the west end of the xp
+  line and put 0.096 fF on xp from p1 against 0.007 fF from p2. X floats in the non-overlap
+  gap, so that difference appears at each change of path. The risers now stand 10 um
+  further west, each between vss risers, and every phase line runs between shields. The
+  offset is now under 1 uV.
