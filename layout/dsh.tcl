@@ -1,5 +1,3 @@
-# Run from build/layout with the kit's magicrc; writes dsh.gds there.
-
 # HELPERS
 proc g {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -462,6 +460,7 @@ foreach name $ngates {
     pin $name metal3 -9.8 [expr {$y + 0.1}] -9.0 [expr {$y + 0.4}]
 }
 
+# the generator cells and dsh.gds land in the working folder (build/layout under make gds)
 select top cell
 writeall force
 gds write dsh.gds

@@ -1,12 +1,3 @@
-"""Merges the fingers that Magic extracts as separate MOS back into one device each.
-
-Fingers in parallel (same kind, gate, bulk and length, the same pair of source and drain
-nets in either order) become one device with the summed width, ng fingers and the summed
-junction areas and perimeters on the nets they touch. Every other line is kept as it is, so
-the parasitic capacitors stay exactly as extracted.
-
-    python3 layout/merge_fingers.py build/extracted/dsh.spice build/layout/dsh_merged.spice
-"""
 import re
 import sys
 

@@ -1,10 +1,3 @@
-"""Measures two of the kit's rules on a drawn layout, the substrate-tie distance of LU.b and
-the space beside wide lines, and sums the extracted capacitance of the hold-capacitor plates.
-The kit's DRC deck stays the judge of the rules; these are the figures.
-
-    python3 scripts/layout_rules.py build/layout/dsh.gds [dsh]
-    python3 scripts/layout_rules.py --plates build/extracted/dsh.spice cells/dsh.sp
-"""
 import math
 import os
 import re
