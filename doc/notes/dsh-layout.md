@@ -46,11 +46,24 @@ Figures come from the extracted layout unless marked schematic.
 | largest N+ distance to a substrate tie (LU.b, at most 20 um) | 6.18 um | `make layout` |
 | narrowest space beside a wide line: Metal1, 3, 4, 5 | 5.71, 0.60, 0.34, 0.60 um | `make layout` |
 | narrowest space beside lines past 10 um, Metal5 (rule 0.6 um) | 0.60 um | `make layout` |
+| A/B offset at X, tt, ss_cold, ff_hot (`ab_offset`, at most 50 uV) | 0.85, 0.63, 0.78 uV | `signoff run signoff/dsh.toml` |
+| top-plate kick, worst plate, same corners | -23.3, -17.5, -32.1 mV | same |
 
 The plate capacitances count every extracted capacitor on the net, to any other net. The
 extraction gives each shorted dummy MOS the diffusion area of its whole net, so the junction
 area of every plate reads about 28 um2 (top) and 15 um2 (bottom) above the drawn one. It is
 the same on all four plates.
+
+## Extraction
+
+Magic extracts every finger as its own device, 276 MOS where the schematic has 32, which
+doubles the cost of a chain clock. `layout/merge_fingers.py` merges parallel fingers back
+into one device each (summed width, ng fingers, junction areas kept on their nets) and
+keeps every extracted capacitor. signoff matches that netlist against the schematic and
+holds it to Magic's capacitance, and the benches simulate it. The settle bench at tt, run
+side by side on a copy of signoff/rxfe.toml with the layout and extracted keys added for
+dsh, took 219.5 s of CPU with the schematic, 207.6 s with the merged extraction and 412.7 s
+with every finger a device, and gave a settling time of 17.46, 17.64 and 17.66 ns.
 
 ## Faults met
 

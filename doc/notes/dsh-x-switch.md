@@ -29,11 +29,19 @@ Two faults of the first dsh limited the fs/2 line under mismatch.
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | settle_ns (limit 35) | 17.5 | 21.6 | 25.1 | 17.1 |
+| top-plate kick, worst plate (mV), before | -100.4 | -88.2 | | -115.5 |
+| top-plate kick, worst plate (mV), after | -27.2 | -19.5 | | -42.4 |
+| A/B offset at X (uV), before | 0.24 | 19.1 | | 5.4 |
+| A/B offset at X (uV), after | 0.08 | 0.82 | | 0.20 |
 
-Settling comes from `signoff sim signoff/rxfe.toml settle --corner CORNER` on the
-schematic. It was 13.6 ns at tt before, and the later start of the X switch and its
-resistance add about 4 ns.
+All figures are from the schematic. Settling comes from `signoff sim signoff/rxfe.toml
+settle --corner CORNER`; it was 13.6 ns at tt before, and the later start of the X switch
+and its resistance add about 4 ns. The kick and the offset come from the dsh block bench
+(`kick_mv` and `ab_offset_uv` of `signoff sim signoff/dsh.toml dsh_offset --corner CORNER
+--schematic`), with 0.3 V and 0.1 V on the inputs; the worst plate is the one at 0.1 V.
+The figures before were taken with the same bench on the previous cells/dsh.sp, wire
+estimates included. Without mismatch the offset only shows how symmetric the netlist is.
 
-The top-plate kick, read by the dsh block bench (`kick_mv` of `signoff sim
-signoff/dsh.toml dsh_offset --corner CORNER --schematic`), is given in
-`doc/notes/dsh-layout.md` with the A/B offset.
+The tone bench at tt on the schematic (`signoff sim signoff/rxfe.toml tone --corner tt`)
+gives a gain of 0.27 dB, a spur at fs/2 - fin of 125.1 dBc, an fs/2 line of 133.2 dBc and
+an SFDR of 76.5 dB, limited by the third harmonic.
