@@ -46,8 +46,8 @@ Figures come from the extracted layout unless marked schematic.
 | largest N+ distance to a substrate tie (LU.b, at most 20 um) | 6.18 um | `make layout` |
 | narrowest space beside a wide line: Metal1, 3, 4, 5 | 5.71, 0.60, 0.34, 0.60 um | `make layout` |
 | narrowest space beside lines past 10 um, Metal5 (rule 0.6 um) | 0.60 um | `make layout` |
-| A/B offset at X, tt, ss_cold, ff_hot (`ab_offset`, at most 50 uV) | 0.85, 0.63, 0.78 uV | `signoff run signoff/dsh.toml` |
-| top-plate kick, worst plate, same corners | -23.3, -17.5, -32.1 mV | same |
+| A/B offset at X, tt, ss_cold, ff_hot (`ab_offset`, at most 50 uV) | 1.95, 1.55, 1.28 uV | `signoff run signoff/dsh.toml` |
+| top-plate kick, worst plate, same corners | -19.1, -13.3, -27.3 mV | same |
 
 The plate capacitances count every extracted capacitor on the net, to any other net. The
 extraction gives each shorted dummy MOS the diffusion area of its whole net, so the junction
@@ -63,7 +63,9 @@ keeps every extracted capacitor. signoff matches that netlist against the schema
 holds it to Magic's capacitance, and the benches simulate it. The settle bench at tt, run
 side by side on a copy of signoff/rxfe.toml with the layout and extracted keys added for
 dsh, took 219.5 s of CPU with the schematic, 207.6 s with the merged extraction and 412.7 s
-with every finger a device, and gave a settling time of 17.46, 17.64 and 17.66 ns.
+with every finger a device, and gave a settling time of 17.46, 17.64 and 17.66 ns. With
+every finger a device the `ab_offset` row read 0.85, 0.63 and 0.78 uV and the kick -23.3,
+-17.5 and -32.1 mV at tt, ss_cold and ff_hot.
 
 ## Faults met
 
