@@ -67,6 +67,26 @@ with every finger a device, and gave a settling time of 17.46, 17.64 and 17.66 n
 every finger a device the `ab_offset` row read 0.85, 0.63 and 0.78 uV and the kick -23.3,
 -17.5 and -32.1 mV at tt, ss_cold and ff_hot.
 
+## In the chain
+
+The tone bench at tt with the merged extraction in the chain (`signoff sim` of a copy of
+signoff/rxfe.toml with the dsh cell's layout and extracted keys added, `tone --corner tt
+--samples 4`) gives:
+
+| run | gain (dB) | spur at fs/2 - fin (dBc) | fs/2 line (dBc) | SFDR (dB) |
+|---|---|---|---|---|
+| nominal | 0.30 | 111.4 | 141.7 | 77.6 (third harmonic) |
+| seed 1 | 0.29 | 87.3 | 79.4 | 73.5 (third harmonic) |
+| seed 2 | 0.30 | 84.0 | 65.5 | 65.5 (fs/2 line) |
+| seed 3 | 0.30 | 83.0 | 75.7 | 75.7 (fs/2 line) |
+| seed 4 | 0.30 | 83.9 | 68.6 | 68.6 (fs/2 line) |
+
+The nominal run and seeds 3 and 4 stopped at a clk edge with "timestep too small", the
+fault of `doc/notes/timestep-at-clock-edges.md`. Their figures come from the same decks run
+again by ngspice with gear integration, abstol 1e-11 and chgtol 1e-15, which signoff's
+options do not select. Every seed meets the 60 dB SFDR limit, and seed 2 misses the 66 dB
+target by 0.5 dB on its fs/2 line. The other corners were not run.
+
 ## Faults met
 
 - The gate stub of a device with an even number of fingers sat between two via pads of the
