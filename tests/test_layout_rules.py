@@ -267,3 +267,50 @@ def test_garbled_finger_fails():
         merged(FINGERS.replace("w=1.5u", "w=wide"))
     with pytest.raises(merge_fingers.MergeError):
         merged(FINGERS.replace(" pd=3u", ""))
+
+
+# A/B OFFSET BENCH
+
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import numpy as np  # noqa: E402
+
+import dsh_offset  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+STEP = 0.1e-9
+
+
+def phases(count=12):
+    """p2d high in even periods (path A drives), p1d in odd ones, 1 ns edges; X holds the
+    level of the path that drove last, A at 0.2 V + 50 uV and B at 0.2 V."""
+    t = np.arange(0, count * 100e-9, STEP)
+    period = np.floor(t / 100e-9).astype(int)
+    inside = (t % 100e-9 > 10e-9) & (t % 100e-9 < 90e-9)
+    p2d = np.where(inside & (period % 2 == 0), 1.2, 0.0)
+    p1d = np.where(inside & (period % 2 == 1), 1.2, 0.0)
+    last_a = (period % 2 == 0) | ((period % 2 == 1) & (t % 100e-9 < 10e-9))
+    x = np.where(last_a, 0.2 + 50e-6, 0.2)
+    return t, x, p1d, p2d
+
+
+def test_ab_offset_reads_a_less_b():
+    t, x, p1d, p2d = phases()
+    assert dsh_offset.ab_offset(t, x, p1d, p2d) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_ab_offset_changes_sign_with_the_phases_swapped():
+    t, x, p1d, p2d = phases()
+    assert dsh_offset.ab_offset(t, x, p2d, p1d) == pytest.approx(-50e-6, rel=1e-6)
+
+
+def test_ab_offset_needs_enough_drive_ends():
+    t, x, p1d, p2d = phases(count=7)
+    with pytest.raises(MeasureError):
+        dsh_offset.ab_offset(t, x, p1d, p2d)
+
+
+def test_kick_is_the_step_at_the_opening():
+    t, x, p1d, p2d = phases()
+    top = np.where(p2d > 0.6, 0.3, 0.3 - 0.02)
+    top[t % 100e-9 < 10e-9] = 0.3
+    assert dsh_offset.kick(t, top, p2d) == pytest.approx(-0.02, rel=1e-6)
