@@ -1,7 +1,8 @@
-* bias distribution with OTA replica loads
+* bias distribution loaded by the OTA at the chain's levels
 
 vdd vdd 0 {vdd}
 vbias vdd vddbias 0
+vamp vdd vddamp 0
 
 * REFERENCE CURRENT
 iiref vdd iref 10u
@@ -9,25 +10,15 @@ rrefsrc vdd iref 10meg
 
 xbias iref vbp vbpc vbnc vbn vbcm vcms vcmi vcmo vddbias 0 bias
 
-* PMOS TAIL
-vtail tail 0 0.85
-xtail tail vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=27.2p ad=27.2p ps=170.88u pd=170.88u
-
-* PMOS SOURCE AND CASCODE
-vpout pout 0 0.55
-xpsource ps vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
-xpcascode pout vbpc ps vdd sg13_lv_pmos w=30u l=0.2u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
-
-* NMOS CASCODE AND SINK
-* The input pair's half of the tail current folds into the sink node, so the cascode carries 150 uA.
-vnout nout 0 0.55
-xncascode nout vbnc fold 0 sg13_lv_nmos w=20u l=0.2u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-ifold vdd fold 200u
-vsink fold sinkd 0
-xnsink sinkd vbn 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-xncmfb sinkd vbcm 0 0 sg13_lv_nmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+* OTA AT THE CHAIN'S LEVELS
+* The inputs sit on vcmi and cmc on vbcm, where the damping reset and the CMFB put them. The
+* outputs are held on vcmo; the current that holds them is what the CMFB would have to correct.
+xota vcmi vcmi outp outn vbcm vbp vbpc vbnc vbn vddamp 0 ota
+eoutp outp 0 vcmo 0 1
+eoutn outn 0 vcmo 0 1
 
 * REFERENCE LOADS
+* hold and damping capacitors on vcms, vcmi and vcmo, and the CMFB refresh on vcmo
 chold vcms 0 16p
 cdampi vcmi 0 420f
 cdampo vcmo 0 420f
@@ -35,10 +26,17 @@ ccmfb vcmo 0 400f
 
 .control
 set num_threads=1
-save vbp vbpc vbnc vbn vbcm vcms vcmi vcmo tail ps fold vdd i(vbias) i(vtail) i(vpout) i(vsink)
-+ @n.xpsource.nsg13_lv_pmos[vdss] @n.xnsink.nsg13_lv_nmos[vdss] @n.xtail.nsg13_lv_pmos[vdss]
+save vbp vbpc vbnc vbn vbcm vcms vcmi vcmo vdd i(vbias) i(vamp) i(eoutp)
++ xota.tail xota.fp xota.fn
++ @n.xota.xtail.nsg13_lv_pmos[vds] @n.xota.xtail.nsg13_lv_pmos[vdss] @n.xota.xtail.nsg13_lv_pmos[ids]
++ @n.xota.xinp.nsg13_lv_pmos[vds] @n.xota.xinp.nsg13_lv_pmos[vdss]
++ @n.xota.xsinkp.nsg13_lv_nmos[vds] @n.xota.xsinkp.nsg13_lv_nmos[vdss]
++ @n.xota.xcmp.nsg13_lv_nmos[vds] @n.xota.xcmp.nsg13_lv_nmos[vdss]
++ @n.xota.xncp.nsg13_lv_nmos[vds] @n.xota.xncp.nsg13_lv_nmos[vdss]
++ @n.xota.xpsp.nsg13_lv_pmos[vds] @n.xota.xpsp.nsg13_lv_pmos[vdss] @n.xota.xpsp.nsg13_lv_pmos[ids]
 
 * OPERATING POINT
+* reached by a transient from a cold start, which also shows that the bias starts
 tran 10n 10u
 let last = length(time) - 1
 
@@ -48,7 +46,7 @@ if time[last] < 9.99u
   quit 1
 end
 
-* FIGURES
+* LEVELS
 let vbp_v = v(vbp)[last]
 let vbpc_v = v(vbpc)[last]
 let vbnc_v = v(vbnc)[last]
@@ -57,19 +55,12 @@ let vbcm_v = v(vbcm)[last]
 let vcms_v = v(vcms)[last]
 let vcmi_v = v(vcmi)[last]
 let vcmo_v = v(vcmo)[last]
-let itail_ua = 1e6 * i(vtail)[last]
-let ipsource_ua = 1e6 * i(vpout)[last]
-let insink_ua = 1e6 * i(vsink)[last]
-let tail_vsd_v = v(vdd)[last] - v(tail)[last]
-let psource_vsd_v = v(vdd)[last] - v(ps)[last]
-let nsink_vds_v = v(fold)[last]
-let tail_vdsat_v = @n.xtail.nsg13_lv_pmos[vdss][last]
-let psource_vdsat_v = @n.xpsource.nsg13_lv_pmos[vdss][last]
-let nsink_vdsat_v = @n.xnsink.nsg13_lv_nmos[vdss][last]
-let tail_margin_v = tail_vsd_v - tail_vdsat_v
-let psource_margin_v = psource_vsd_v - psource_vdsat_v
-let nsink_margin_v = nsink_vds_v - nsink_vdsat_v
+let fold_v = v(xota.fp)[last]
 let bias_ua = 1e6 * i(vbias)[last]
+let ota_ua = 1e6 * i(vamp)[last]
+let itail_ua = 1e6 * abs(@n.xota.xtail.nsg13_lv_pmos[ids][last])
+let isource_ua = 1e6 * abs(@n.xota.xpsp.nsg13_lv_pmos[ids][last])
+let imbalance_ua = 1e6 * i(eoutp)[last]
 echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "vbnc_v = $&vbnc_v"
@@ -78,18 +69,28 @@ echo "vbcm_v = $&vbcm_v"
 echo "vcms_v = $&vcms_v"
 echo "vcmi_v = $&vcmi_v"
 echo "vcmo_v = $&vcmo_v"
-echo "itail_ua = $&itail_ua"
-echo "ipsource_ua = $&ipsource_ua"
-echo "insink_ua = $&insink_ua"
-echo "tail_vsd_v = $&tail_vsd_v"
-echo "tail_vdsat_v = $&tail_vdsat_v"
-echo "psource_vsd_v = $&psource_vsd_v"
-echo "psource_vdsat_v = $&psource_vdsat_v"
-echo "nsink_vds_v = $&nsink_vds_v"
-echo "nsink_vdsat_v = $&nsink_vdsat_v"
-echo "tail_margin_v = $&tail_margin_v"
-echo "psource_margin_v = $&psource_margin_v"
-echo "nsink_margin_v = $&nsink_margin_v"
+echo "fold_v = $&fold_v"
 echo "bias_ua = $&bias_ua"
+echo "ota_ua = $&ota_ua"
+echo "itail_ua = $&itail_ua"
+echo "isource_ua = $&isource_ua"
+echo "imbalance_ua = $&imbalance_ua"
+
+* OTA MARGINS
+* Vds - Vdsat of each device of one half, in mV (both halves are alike at idle)
+let tail_margin_mv = 1e3 * (abs(@n.xota.xtail.nsg13_lv_pmos[vds][last]) - abs(@n.xota.xtail.nsg13_lv_pmos[vdss][last]))
+let input_margin_mv = 1e3 * (abs(@n.xota.xinp.nsg13_lv_pmos[vds][last]) - abs(@n.xota.xinp.nsg13_lv_pmos[vdss][last]))
+let sink_margin_mv = 1e3 * (abs(@n.xota.xsinkp.nsg13_lv_nmos[vds][last]) - abs(@n.xota.xsinkp.nsg13_lv_nmos[vdss][last]))
+let cmsink_margin_mv = 1e3 * (abs(@n.xota.xcmp.nsg13_lv_nmos[vds][last]) - abs(@n.xota.xcmp.nsg13_lv_nmos[vdss][last]))
+let cascode_margin_mv = 1e3 * (abs(@n.xota.xncp.nsg13_lv_nmos[vds][last]) - abs(@n.xota.xncp.nsg13_lv_nmos[vdss][last]))
+let source_margin_mv = 1e3 * (abs(@n.xota.xpsp.nsg13_lv_pmos[vds][last]) - abs(@n.xota.xpsp.nsg13_lv_pmos[vdss][last]))
+let ota_margin_mv = min(min(min(tail_margin_mv, input_margin_mv), min(sink_margin_mv, cmsink_margin_mv)), min(cascode_margin_mv, source_margin_mv))
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "input_margin_mv = $&input_margin_mv"
+echo "sink_margin_mv = $&sink_margin_mv"
+echo "cmsink_margin_mv = $&cmsink_margin_mv"
+echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "source_margin_mv = $&source_margin_mv"
+echo "ota_margin_mv = $&ota_margin_mv"
 .endc
 .end

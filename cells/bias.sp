@@ -4,52 +4,59 @@
 * The kit's NMOS has a poor output resistance even at long L, so every accurate copy is cascoded.
 * The resistor holds the cascode gate 0.15 V above the master gate, which leaves the master and its copies near 0.14 V.
 xrmaster iref ngate vss rppd w=1u l=57u ; 15 kohm, 0.15 V at iref
-xncmaster ngate iref nmaster vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; 1 uA/um, its Vth clears the 0.15 V gate-drain step
-xnmaster nmaster ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; 1 uA/um, long for matching
+xncmaster ngate iref nmaster vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 1 uA/um, its Vth clears the 0.15 V gate-drain step
+xnmaster nmaster ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 1 uA/um, long for matching
 
-* PMOS REPLICA
-xpref pref vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; OTA source at 5 uA/um, 4 um finger keeps the width effect near 1 %
-xpcref vbp vbpc pref vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; OTA cascode at 5 uA/um
-xncref vbp iref nref vss sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u ; two master cascodes
-xnsref nref ngate vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u ; two masters, 20 uA
+* TAIL BIAS
+xpdp vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 uA, the tail's 1.5 uA/um
+xncdp vbp iref ndp vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+xnsdp ndp ngate vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; three masters
 xcbp vdd vbp cap_cmim w=52u l=52u ; 4 pF to vdd
 
-* PMOS CASCODE BIAS
-* The dense diode's Vsg exceeds the OTA cascode's by about the source's Vdsat, and tracks it over
-* the corners. The resistor adds a fixed 90 mV, so the OTA sources sit 60 mV or more above Vdsat.
-xpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=0.25u l=0.5u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; 20 uA/um at 5 uA
-xrpc pdiode vbpc vss rppd w=1u l=70u ; 18 kohm
-* vbpc falls to about 0.12 V at ss, which leaves no room for a cascode
-xnspc vbpc ngate vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half a master, 5 uA
-xcbpc vdd vbpc cap_cmim w=36u l=36u ; 2 pF to vdd
+* OUTPUT SOURCE BIAS
+xpdpc vbpc vbpc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 uA, the OTA sources' 1.5 uA/um
+xncdpc vbpc iref ndpc vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+xnsdpc ndpc ngate vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; three masters
+xcbpc vdd vbpc cap_cmim w=52u l=52u ; 4 pF to vdd
 
-* NMOS SINK REPLICA
-xpsn psn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS replica copy, 20 uA
-xpcn vbn vbpc psn vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS replica cascode copy
-xncn vbn vbnc nsn vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 6.7 uA/um, a 3 um finger at the Vgs of a 5 um OTA cascode
-xnsn nsn vbn vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 8.3 uA/um, a 2.4 um finger matches a 5 um finger at 10 uA/um
+* SINK REPLICA
+* A slice of one OTA half: tail fingers feed an input copy at vcmi, so that they see the OTA tail's
+* Vsd, and the current returns through one diode-connected sink finger. vbn is then the gate level
+* at which a sink finger takes what the PMOS side gives it.
+* The diode's drain sits at its Vgs (0.26 to 0.43 V over the corners) while the OTA sinks sit at
+* vcmi, where they carry up to 13 % less. The sink finger is 7 % narrower to split that spread.
+* A cascoded diode has no room here, since at ff_hot the sink's Vgs is as low as the folding level.
+xptn ptn vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 uA, two tail fingers
+xpin vbn vcmi ptn vdd sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; input copy at 1 uA/um
+xnsn vbn vbn vss vss sg13_lv_nmos w=4.83u l=0.5u ng=1 as=1.642p ad=1.642p ps=10.34u pd=10.34u ; one sink finger, 4.83 um
+xcbn vbn vss cap_cmim w=26u l=26u ; 1 pF
 
-* CMFB REFERENCE REPLICA
-xpsc psc vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS replica copy, 20 uA
-xpcc vbcm vbpc psc vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS replica cascode copy
-xncc vbcm vbnc nsc vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; as the sink replica
-xnsc nsc vbcm vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the sink replica
+* CMFB REFERENCE
+* vbcm is vbn through a low-pass, so that it is the level that the cmc-driven sink fingers need for
+* the output common mode to land on vcmo, and the CMFB's refresh charge stays off vbn.
+xrbcm vbn vbcm vss rppd w=1u l=387u ; 100 kohm, no DC current
 xcbcm vbcm vss cap_cmim w=36u l=36u ; 2 pF against the CMFB refresh
 
-* NMOS CASCODE BIAS
-* The diode sits on vcms and its current joins the divider. Its dense Vgs exceeds the OTA cascode's
-* by a level that grows with the sink's Vdsat when hot.
-xpnc vbnc vbp vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 8 uA, no cascode since vbnc is 0.85 V at ss
-xnnc vbnc vbnc vcms vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 20 uA/um
+* CASCODE BIAS
+* A copy of the OTA cascode at its density, diode-connected on vcmi, puts the folding nodes at vcmi.
+* Its current joins the reference divider.
+xpnc vbnc vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 7.5 uA
+xnnc vbnc vbnc vcmi vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 1.5 uA/um
 xcnc vbnc vss cap_cmim w=26u l=26u ; 1 pF
 
-* REFERENCE DIVIDER
-xpsr psr vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS replica copy, 20 uA
-xpcr vcmo vbpc psr vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS replica cascode copy
-* Levels sit 1 to 2 % under target at tt, which centres them between ss_hot and ff_hot.
-xro vcmo vcmi vss rppd w=1u l=55.5u ; 14.4 kohm at 20 uA
-xri vcmi vcms vss rppd w=1u l=9.05u ; 2.4 kohm at 20 uA
-xrs vcms vss vss rppd w=1u l=26.7u ; 7.0 kohm at 28 uA
+* INPUT REFERENCES
+* 15 uA from tail fingers, 7.5 uA from the cascode bias and about 4.5 uA from the vcmo divider.
+* Levels sit about 1.5 % under target at tt, which centres them between ss_hot and ff_hot.
+xpdv vcmi vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 uA
+xri vcmi vcms vss rppd w=1u l=6.77u ; 1.81 kohm
+xrs vcms vss vss rppd w=1u l=27.75u ; 7.23 kohm
+
+* OUTPUT COMMON MODE
+* The OTA's saturated output range runs from the folding level (vcmi) plus the cascode's edge up to
+* vdd less the PMOS source's edge. vcmo sits at its middle, 0.482 of the way from vcmi to vdd,
+* which takes off the 15 mV by which the PMOS edge exceeds the NMOS one, and follows the supply.
+xrot vdd vcmo vss rppd w=1u l=401u ; 103.6 kohm
+xrob vcmo vcmi vss rppd w=1u l=373u ; 96.4 kohm
 
 * REFERENCE DECOUPLING
 xcs1 vcms vss cap_cmim w=63u l=63u ; 6 pF each, 24 pF in all
