@@ -46,10 +46,10 @@ xcnc vbnc vss cap_cmim w=26u l=26u ; 1 pF
 
 * INPUT REFERENCES
 * 15 uA from tail fingers, 7.5 uA from the cascode bias and about 4.5 uA from the vcmo divider.
-* Levels sit about 1.5 % under target at tt, which centres them between ss_hot and ff_hot.
+* vcms sits 1.5 % under 0.2 V at tt, which centres it between ss_hot and ff_hot.
 xpdv vcmi vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 uA
-xri vcmi vcms vss rppd w=1u l=6.77u ; 1.81 kohm
-xrs vcms vss vss rppd w=1u l=27.75u ; 7.23 kohm
+xri vcmi vcms vss rppd w=1u l=8.13u ; 2.16 kohm
+xrs vcms vss vss rppd w=1u l=26.41u ; 6.88 kohm
 
 * OUTPUT COMMON MODE
 * The OTA's saturated output range runs from the folding level (vcmi) plus the cascode's edge up to

@@ -38,15 +38,16 @@ cwcmc cmc vss 10f
 .ends
 
 * OUTPUT-LEVEL SWITCH
-* 0.45 to 0.65 V sits in the TG dead zone at ss, -40 C, 1.08 V; L 0.3 um has the lowest
-* threshold of the lengths swept (reverse short-channel effect), about 8 kohm there
+* The outputs and vcmo run from 0.5 to 0.92 V. At ss, -40 C, 1.08 V an L 0.13 um TG is nearly off
+* near 0.5 V; L 0.3 um has the lowest threshold of the lengths swept (reverse short-channel effect),
+* about 8 kohm there and under 3 kohm above 0.65 V
 .subckt cmfb_tgout a g b gb vdd vss
 xn a g b vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp a gb b vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends
 
 * GATE-LEVEL SWITCH
-* for cmc and vbcm near 0.4 to 0.5 V, where the same long channel still conducts
+* for cmc and vbcm at 0.26 to 0.43 V, where the NMOS of the same long channel conducts
 .subckt cmfb_tgmid a g b gb vdd vss
 xn a g b vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp a gb b vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -33,7 +33,6 @@ xpsn outn vbpc vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u p
 
 * WIRING
 * wire estimate
-cwtail tail vss 30f
 cwfp fp vss 30f
 cwfn fn vss 30f
 cwop outp vss 30f
