@@ -45,18 +45,20 @@ xnnc vbnc vbnc vcmi vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u 
 xcnc vbnc vss cap_cmim w=26u l=26u ; 1 pF
 
 * INPUT REFERENCES
-* 15 uA from tail fingers, 7.5 uA from the cascode bias and about 4.5 uA from the vcmo divider.
+* 15 uA from tail fingers, 7.5 uA from the cascode bias and 21 to 26 uA from the vcmo divider.
 * vcms sits 1.5 % under 0.2 V at tt, which centres it between ss_hot and ff_hot.
 xpdv vcmi vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 uA
-xri vcmi vcms vss rppd w=1u l=8.13u ; 2.16 kohm
-xrs vcms vss vss rppd w=1u l=26.41u ; 6.88 kohm
+xri vcmi vcms vss rppd w=1u l=4.84u ; 1.31 kohm
+xrs vcms vss vss rppd w=1u l=15.88u ; 4.16 kohm
 
 * OUTPUT COMMON MODE
 * The OTA's saturated output range runs from the folding level (vcmi) plus the cascode's edge up to
 * vdd less the PMOS source's edge. vcmo sits at its middle, 0.482 of the way from vcmi to vdd,
 * which takes off the 15 mV by which the PMOS edge exceeds the NMOS one, and follows the supply.
-xrot vdd vcmo vss rppd w=1u l=401u ; 103.6 kohm
-xrob vcmo vcmi vss rppd w=1u l=373u ; 96.4 kohm
+* The damping reset draws charge from vcmo into vcmi while the virtual grounds sit off vcmi after
+* start-up, so the divider is kept at 10 kohm: at 50 kohm vcmo crept by 9 mV over 5 us.
+xrot vdd vcmo vss rppd w=1u l=80u ; 20.7 kohm
+xrob vcmo vcmi vss rppd w=1u l=74.4u ; 19.3 kohm
 
 * REFERENCE DECOUPLING
 xcs1 vcms vss cap_cmim w=63u l=63u ; 6 pF each, 24 pF in all
