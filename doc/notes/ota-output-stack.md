@@ -53,9 +53,9 @@ The loop gain drops by 10 % at most from idle to the swing edge. SFDR from the t
 at a clock edge as they stand (`doc/notes/ota-chain-stops.md`), so these figures come from
 the decks of `signoff sim signoff/rxfe.toml tone --corner tt --samples 0` (and
 `--corner ff_hot`) with a 0.1 ns maximum step, run with ngspice in their run folders
-(schematic). Before the vcmo divider was lowered to 10 kohm
-(`doc/notes/bias-vcmo-start-up.md`), which moved vcmo by up to 9 mV and vcmi by up to 17 mV
-at the corners, the plain tone bench
-gave 90.8 dB at ss_cold, 79.6 dB at ss_hot and 71.9 dB at ff, 1.08 V, 105 C
-(`--corner ss_cold`, `--corner ss_hot`, `--corner ff_hot --at vdd=1.08`, each with
-`--samples 0`).
+(schematic).
+
+Before the vcmo divider was lowered to 10 kohm (`doc/notes/bias-vcmo-start-up.md`), which
+moved vcmo by up to 9 mV and vcmi by up to 17 mV at the corners, the plain tone bench gave
+90.8 dB at ss_cold, 79.6 dB at ss_hot and 71.9 dB at ff, 1.08 V, 105 C (`--corner ss_cold`,
+`--corner ss_hot` and `--corner ff_hot --at vdd=1.08`, each with `--samples 0`).
