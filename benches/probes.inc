@@ -11,7 +11,5 @@
 .save @n.xdut.xota.xcmn.nsg13_lv_nmos[vds] @n.xdut.xota.xcmn.nsg13_lv_nmos[vdss]
 .save @n.xdut.xota.xncp.nsg13_lv_nmos[vds] @n.xdut.xota.xncp.nsg13_lv_nmos[vdss]
 .save @n.xdut.xota.xncn.nsg13_lv_nmos[vds] @n.xdut.xota.xncn.nsg13_lv_nmos[vdss]
-.save @n.xdut.xota.xpcp.nsg13_lv_pmos[vds] @n.xdut.xota.xpcp.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xpcn.nsg13_lv_pmos[vds] @n.xdut.xota.xpcn.nsg13_lv_pmos[vdss]
 .save @n.xdut.xota.xpsp.nsg13_lv_pmos[vds] @n.xdut.xota.xpsp.nsg13_lv_pmos[vdss]
 .save @n.xdut.xota.xpsn.nsg13_lv_pmos[vds] @n.xdut.xota.xpsn.nsg13_lv_pmos[vdss]
