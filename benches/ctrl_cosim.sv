@@ -1,5 +1,5 @@
 // Co-simulation top of ctrl for d_cosim, with ph started at 0 as the transistor benches start it.
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module ctrl_cosim (
     input  logic [1:0] in,  // clk, rst_n

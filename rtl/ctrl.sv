@@ -1,5 +1,5 @@
 // Divides clk by two into ph on the falling edge, with a reset that is released through two flops.
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module ctrl (
     input  logic clk,
