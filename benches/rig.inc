@@ -5,7 +5,9 @@ rref vdd iref 10meg
 * CLOCK AND RESET
 * 1 ns edges through 50 ohm; rising edges centred at 50.5 ns + k 100 ns. The drivers share
 * the supply, so their high level follows vdd (it carries the tone in the psr bench).
-vclkunit clkunit 0 pulse(0 1 50n 1n 1n 49n 100n)
+* Each edge is drawn in 0.1 ns pieces, and ngspice ends a step at every corner, so no step
+* crosses a whole edge (one of 0.19 ns across a rising edge stopped the chain).
+vclkunit clkunit 0 pwl(0 0 50n 0 50.1n 0.1 50.2n 0.2 50.3n 0.3 50.4n 0.4 50.5n 0.5 50.6n 0.6 50.7n 0.7 50.8n 0.8 50.9n 0.9 51.0n 1.0 100n 1 100.1n 0.9 100.2n 0.8 100.3n 0.7 100.4n 0.6 100.5n 0.5 100.6n 0.4 100.7n 0.3 100.8n 0.2 100.9n 0.1 101.0n 0.0 150n 0) r=50n
 vrstunit rstunit 0 pwl(0 0 349n 0 350n 1)
 bclk clks 0 v = v(vdd) * v(clkunit)
 brst rsts 0 v = v(vdd) * v(rstunit)

@@ -7,7 +7,9 @@ iref vdd iref pwl(0 0 1u 10u)
 rref vdd iref 10meg
 
 * CLOCK AND RESET
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* edges in 0.1 ns pieces, as in rig.inc
+vclkunit clkunit 0 pwl(0 0 50n 0 50.1n 0.1 50.2n 0.2 50.3n 0.3 50.4n 0.4 50.5n 0.5 50.6n 0.6 50.7n 0.7 50.8n 0.8 50.9n 0.9 51.0n 1.0 100n 1 100.1n 0.9 100.2n 0.8 100.3n 0.7 100.4n 0.6 100.5n 0.5 100.6n 0.4 100.7n 0.3 100.8n 0.2 100.9n 0.1 101.0n 0.0 150n 0) r=50n
+bclk clks 0 v = {vdd} * v(clkunit)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rrst rsts rst_n 1k
