@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep rtl layout gds layout_png
+.PHONY: test pytest signoff tone sweep rtl layout gds layout_png crossings cpu
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -47,3 +47,16 @@ layout: gds
 # picture of the drawn dsh for the documents
 layout_png: gds
 	$(PYTHON_EXE) -c 'import klayout.lay as lay; v = lay.LayoutView(); v.load_layout("build/layout/dsh.gds", 0); v.load_layer_props("$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"); v.max_hier(); v.zoom_fit(); v.save_image("doc/dsh_layout.png", 900, 900)'
+
+# block benches at the crossings of the ranges, outside CI (doc/crossings.md)
+CROSSINGS := ff_low_hot,ff_high_cold,ss_high_cold,ss_passive_fast,ff_passive_slow
+
+crossings: rtl layout
+	signoff sim benches/records.toml clkgen ctrlclk bias ota refresh settle tone --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim signoff/dsh.toml dsh_offset --corner ff_hot --at vdd=1.08 --out build/crossings_dsh_ff_low
+	signoff sim signoff/dsh.toml dsh_offset --corner ff_hot --at temp=-40 --out build/crossings_dsh_ff_cold
+	signoff sim signoff/dsh.toml dsh_offset --corner ss_cold --at vdd=1.32 --out build/crossings_dsh_ss_high
+
+# CPU time and Newton iterations a clock, transistor ctrl against the co-simulated one (doc/cpu.md)
+cpu: rtl layout
+	signoff sim benches/records.toml cpu --corner tt --out build/cpu

@@ -13,9 +13,11 @@ xhpnet xp xn gpy gny outp outn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 h
 xota gpx gnx outp outn cmx vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn cmy vcmo vbcm p1 p1b p2 p2b vdd 0 cmfb
 xbias iref vbp vbpc vbnc vbn vbcm vcms vcmi vcmo vdd 0 bias
-* the damping capacitors' DC relation, g = out of the other side + vcmi - vcmo
-egp gdcp 0 value={v(outn) + v(vcmi) - v(vcmo)}
-egn gdcn 0 value={v(outp) + v(vcmi) - v(vcmo)}
+* the damping capacitors' DC relation, g = out of the other side + vcmi - vcmo, plus the level
+* by which the CD switches' channel charge moves the virtual grounds (goffset, 6 to 13 mV over
+* the corners). DC cannot give that charge, so goffset is read from the settled transient.
+egp gdcp 0 value={v(outn) + v(vcmi) - v(vcmo) + goffset}
+egn gdcn 0 value={v(outp) + v(vcmi) - v(vcmo) + goffset}
 ldcgp gdcp gpy 1meg
 ldcgn gdcn gny 1meg
 * X follows the sampled input level less the sampling switches' charge injection, a level it

@@ -556,6 +556,18 @@ def settled_mean(folder, tran_file, names, first_edge=50.5e-9, edge=79):
     return float(np.mean([sample(*settled[name], times) for name in names]))
 
 
+def damping_offset(folder, tran_file, refs_file, first_edge=50.5e-9, edge=79):
+    """(g - the other output) - (vcmi - vcmo) of the settled transient, both sides averaged: the
+    level by which the CD switches' charge moves the virtual grounds off their DC relation."""
+    settled = read_columns(os.path.join(folder, tran_file), HELD_NODES)
+    refs = read_columns(os.path.join(folder, refs_file), ["vcmi", "vcmo"])
+    times = sample_times(first_edge + edge * 1e-7, 2)
+    reference = sample(*refs["vcmi"], times) - sample(*refs["vcmo"], times)
+    offsets = [sample(*settled["gp"], times) - sample(*settled["outn"], times) - reference,
+               sample(*settled["gn"], times) - sample(*settled["outp"], times) - reference]
+    return float(np.mean(offsets))
+
+
 def compare_held(folder, op_file, tran_file, first_edge=50.5e-9, edge=79):
     """Largest difference in mV between the held .op and the settled transient at two period ends."""
     held = read_op(os.path.join(folder, op_file), HELD_NODES)

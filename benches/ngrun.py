@@ -2,7 +2,8 @@ import os
 import subprocess
 import sys
 
-from measure import MeasureError, compare_held, print_figures, probe_figures, sample_times, settled_mean
+from measure import (MeasureError, compare_held, damping_offset, print_figures, probe_figures, sample_times,
+                     settled_mean)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -42,8 +43,9 @@ def run(body, name, folder, minutes=20, params=None):
 def run_settled_then_held(body, name, folder):
     """The settled transient first, then the held deck with X held at the level it settled to."""
     run("settled.cir", "settled.sp", folder)
-    xlevel = settled_mean(folder, "settled.dat", ["xp", "xn"])
-    run(body, name, folder, params={"xlevel": xlevel})
+    params = {"xlevel": settled_mean(folder, "settled.dat", ["xp", "xn"]),
+              "goffset": damping_offset(folder, "settled.dat", "settled_refs.dat")}
+    run(body, name, folder, params=params)
 
 
 def finish_held(folder, figures, bench):
@@ -52,6 +54,7 @@ def finish_held(folder, figures, bench):
     worst, levels = compare_held(folder, "held_op.dat", "settled.dat")
     figures.update(levels)
     figures["op_delta_mv"] = worst
+    figures["damping_offset_mv"] = damping_offset(folder, "settled.dat", "settled_refs.dat") * 1e3
     figures.update(probe_figures(folder, sample_times(50.5e-9 + 79e-7, 2)))
     print_figures(figures)
     if worst > 5.0:

@@ -36,8 +36,9 @@ First review
        L 0.13 um, about 0.5 Mohm, so CD reset and CMFB refresh do not settle.
      - Output-level TGs at L 0.3 um (NMOS 2 um, PMOS 4 um), the length with the lowest
        threshold in the sweep; about 8 kohm at 0.55 V at ss_cold against 105 fF.
-     - Switch sweep. A settle check of CD reset and CMFB refresh at ss_cold is not yet built
-       (stage 2, listed in ``signoff/pending``).
+     - Switch sweep. The ``refresh`` bench charges CD and a CMFB refresh capacitor by
+       0.15 V and prints the residual after one phase at every corner; the project rows
+       ``damping_reset`` and ``cmfb_refresh`` hold it at 0.1 % or less.
    * - DR3
      - serious
      - Loop and noise benches with held switches leave the virtual ground, X and cmc without
@@ -144,3 +145,148 @@ Second review
      - Transistor ``ctrl`` in the chain benches. The RTL reset test (ph checked from the
        first load, reset asserted again with known continuous toggling) comes with
        ``rtl/ctrl.sv`` in stage 3 and is listed in ``signoff/pending``.
+
+Review of the first chain
+-------------------------
+
+The whole chain was reviewed once it met every row at the four corners on the schematic.
+The fixes below were then corrected by a review of the revised plan (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - CR1
+     - serious
+     - OTA output stack. At ss_hot the PMOS cascodes were in triode at idle, and the output
+       range with every device saturated was 15 mV wide. SFDR 62.6 dB at ff 1.08 V 105 C,
+       and the settle step missed the charge relation by 1.3 to 3.0 %.
+     - The PMOS cascodes are gone: each output is a PMOS source over an NMOS cascode and
+       sink (``doc/notes/ota-output-stack.md``). vcmo is a divider from vdd to vcmi, so it
+       follows the supply, and vbn and vbcm come from a replica of one OTA half
+       (``doc/notes/bias-sink-replica.md``).
+     - Every chain bench prints ``ota_headroom_mv``, the worst Vds - Vdsat of the OTA's
+       devices; the project row ``ota_headroom`` holds it at 0 or more at every corner. The
+       ``ota`` bench prints the loop gain at idle and at the swing edge, the ``settle`` bench
+       ``static_error_pct``, and the crossings run the tone bench (``doc/crossings.md``).
+   * - CR2
+     - serious
+     - A/B offset at fs/2 under mismatch: the fs/2 line 57.7 dB under the tone in one
+       seed at tt, mostly from the release of X by each path's X and return switches.
+     - The X switch is driven by the advanced phase of its drive, so it opens before the
+       return switch, and only the X switch is made small. A top-plate dummy takes back the
+       input NMOS's charge (``doc/notes/dsh-x-switch.md``).
+     - The tone bench prints ``fs2_dbc``; the project row ``sfdr_mismatch`` holds
+       ``tone.sfdr_db`` at 60 dB or more with the spur's four seeds at every corner.
+       ``signoff/dsh.toml`` holds the A/B sampled offset (``ab_offset``). The 40-seed run
+       comes with the model.
+   * - CR3
+     - serious
+     - Block benches that did not load their block as the chain does: clkgen with too
+       little switch gate and no phase wires, bias around the first OTA, settle against
+       its own late value, skew read at vdd/2.
+     - clkgen's bench loads each phase with the dsh, hpnet and cmfb cells themselves, which
+       carry the phase wire estimates; the bias bench holds ``cells/ota.sp``; settle
+       compares with the charge relation; skew is read where each bottom-plate switch
+       turns off.
+     - ``clkgen``, ``ctrlclk``, ``bias`` and ``settle`` benches at every corner; project
+       rows ``nonoverlap``, ``advance`` and ``sampling_skew``.
+   * - CR4
+     - serious
+     - dsh bottom-plate asymmetry: about 13 uV of sampled offset for every femtofarad of
+       difference between the bottom plates of the two paths.
+     - dsh drawn with a common-centroid cap_cmim array in which the four bottom-plate and
+       four top-plate nets see the same couplings (``doc/notes/dsh-layout.md``). Every
+       chain bench simulates the extracted dsh.
+     - ``make layout`` prints the eight plate capacitances; ``signoff/dsh.toml`` (DRC, LVS,
+       ``ab_offset``); the spur row on the extracted dsh.
+   * - CR5
+     - minor
+     - The Nyquist bin was not scaled as an alternation, so a line at fs/2 read 6.02 dB
+       worse than it is.
+     - The fs/2 bin is scaled as an alternation of plus and minus d.
+     - ``tests/test_measure.py`` (known alternation and tone amplitudes).
+   * - CR6
+     - minor
+     - The noise estimate left out the OTA noise frozen on CI and CD when their switches
+       open.
+     - Each frozen term is taken from the held .noise at that capacitor and shaped by its
+       own response to the output; both are printed as parts of the estimate.
+     - ``noise`` bench at every corner (``frozen_ci`` and ``frozen_cd`` in its log).
+   * - CR7
+     - minor
+     - Non-overlap 1.12 ns at ff 1.32 V -40 C, spread 1.1 to 4.4 ns, because the fixed MIM
+       ramp capacitor does not follow the MOS corner.
+     - The gap is timed by a cap_cmim discharged through rppd, and the discharge starts
+       only once the top-plate phase has fallen (``doc/notes/clkgen-gap-ramp.md``).
+     - Project row ``nonoverlap`` (1 to 5 ns) at every corner; crossings in
+       ``doc/crossings.md``.
+   * - CR8
+     - minor
+     - The high-pass corner read 3.05 % high at tt, about half of it beyond finite loop
+       gain.
+     - The virtual-ground side of each CD switch pair opens on the advanced phase, before
+       the output side, as at the bottom plate.
+     - ``step`` bench (``corner_error_pct``) at every corner.
+   * - CR9
+     - minor
+     - The output common mode sat 25 mV above vcmo at ff_hot, and the psr bench's clock
+       kept vdd's DC level while the supply carried the tone.
+     - vcmo divider and sink replica (CR1). The chain benches' clock and reset are vdd times
+       a unit waveform, so they carry the supply's tone.
+     - ``startup`` bench (``ocm_v``, ``gcm_v``); ``psr`` bench.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 25
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - RV1
+     - 60 dB of OTA DC gain inside 0.15 V of headroom at 1.08 V is out of reach in this
+       kit, and lower-noise sizing raises the OTA's noise factor.
+     - Every device saturated over the swing sets the OTA. Its loop gain is printed at idle
+       and at the swing edge and must vary little enough that SFDR keeps 66 dB; gain
+       boosting was not needed. The noise bench is rerun with every OTA change
+       (``doc/notes/ota-noise.md``).
+     - ``ota`` bench (loop gain at idle and at the edge, headroom), ``settle``
+       (``static_error_pct``), ``noise`` at every corner, tone at the crossings.
+   * - RV2
+     - Making both X and return switches small enough for 66 dBc would have missed the
+       35 ns settling.
+     - Only the X switch is small, and it opens first (CR2).
+     - ``settle`` bench, tone ``fs2_dbc`` and the ``sfdr_mismatch`` row. The 40-seed
+       distribution before and after comes with the model.
+   * - RV3
+     - A co-simulated divider's bridge delays would move clkgen's select out of the gap.
+     - ph toggles on the falling edge of clk, and clkgen latches it only while both
+       top-plate phases are off. ``rtl/ctrl.sv`` does the same, and a bench-side wrapper
+       (``benches/ctrl_cosim.sv``) starts ph known at t = 0
+       (``doc/notes/ctrl-falling-edge.md``).
+     - ``ctrlclk`` bench (transistor ctrl and clkgen with the chain's phase loads, rst_n
+       released beside a clk edge) with the rows ``select_margin_ph``,
+       ``select_margin_latch``, ``path_a_first``, ``ph_load_checked`` and
+       ``reset_misses``; every chain bench prints both select margins.
+   * - RV4
+     - Chain transients started from typical levels, so at ff_hot the loop and noise
+       benches missed their own 5 mV comparison.
+     - Each chain transient starts from levels that the bias block solves at the same
+       corner: the virtual grounds at vcmi, cmc at vbcm and the outputs at vcmo, released
+       at 2 ps (``benches/rig.inc``).
+     - ``loop`` and ``noise`` benches (``op_delta_mv``) at every corner.
+   * - RV5
+     - The 1.5 ns non-overlap target could not be met at the crossings by any fixed or MOS
+       ramp capacitor.
+     - Target 1.0 to 5 ns; the gap ramp of CR7. The iref-referenced ramp current was not
+       needed.
+     - Project row ``nonoverlap`` at every corner; crossings in ``doc/crossings.md``.

@@ -324,6 +324,24 @@ def test_settled_mean_of_two_nodes(tmp_path):
         measure.settled_mean(str(tmp_path), "missing.dat", ["xp"])
 
 
+
+def test_damping_offset_of_known_levels(tmp_path):
+    t = np.linspace(0, 8.1e-6, 8101)
+    values = {name: np.full_like(t, 0.5) for name in measure.HELD_NODES}
+    values.update(gp=np.full_like(t, 0.240), gn=np.full_like(t, 0.250), outn=np.full_like(t, 0.55),
+                  outp=np.full_like(t, 0.57))
+    rows = np.column_stack([column for name in measure.HELD_NODES for column in (t, values[name])])
+    np.savetxt(tmp_path / "settled.dat", rows)
+    np.savetxt(tmp_path / "refs.dat", np.column_stack([t, np.full_like(t, 0.25), t, np.full_like(t, 0.55)]))
+    # gp side: 0.240 - 0.55 + 0.30 = -0.010; gn side: 0.250 - 0.57 + 0.30 = -0.020
+    assert measure.damping_offset(str(tmp_path), "settled.dat", "refs.dat") == pytest.approx(-0.015, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.damping_offset(str(tmp_path), "settled.dat", "missing.dat")
+    np.savetxt(tmp_path / "narrow.dat", np.column_stack([t, np.full_like(t, 0.25)]))
+    with pytest.raises(MeasureError):
+        measure.damping_offset(str(tmp_path), "settled.dat", "narrow.dat")
+
+
 # CHAIN PROBES
 
 def clock_record(ph_delays, select_delays, gap=2e-9, step=10e-12, periods=4):

@@ -48,7 +48,7 @@ NMOS and PMOS devices against level at ss, -40 C, 1.08 V, for L from 0.13 to 1 u
 | input TG | 0.10 to 0.30 V | NMOS 100 um and PMOS 100 um, L 0.13 um | NMOS 12 to 32 ohm; the PMOS is off |
 | bottom-plate sampling | 0.20 V | NMOS 60 um, L 0.13 um | 29 ohm |
 | bottom-plate return | 0.20 V | NMOS 20 um, L 0.13 um | 88 ohm |
-| X switch | 0.10 to 0.30 V | NMOS 20 um and PMOS 20 um, L 0.13 um | 58 to 161 ohm |
+| X switch | 0.10 to 0.30 V | NMOS 1.5 um and PMOS 1.5 um, L 0.13 um | 1.2 to 2.1 kohm |
 | virtual-ground side of CD | about 0.25 V | NMOS 1 um and PMOS 1 um, L 0.13 um | about 2 kohm |
 | output side of CD, CMFB | 0.45 to 0.65 V | NMOS 2 um and PMOS 4 um, L 0.3 um | about 5 to 8 kohm |
 
@@ -59,51 +59,80 @@ ss_cold (350 kohm um for NMOS and 380 kohm um for PMOS at 0.55 V). L 0.3 um has 
 threshold of the lengths swept (reverse short-channel effect), so the output-level TGs use
 it. Against 105 fF and 100 fF their time constant is under 1 ns.
 
+The X switch is the only small one. It is driven by the advanced phase of its path's drive
+(p2d for path A, p1d for path B), so it opens before the bottom-plate return switch and the
+return switch's charge lands on the isolated CH, which the next track overwrites. A 25 um
+NMOS dummy on each top plate, gated by the complement of the track phase, takes back the
+charge that the input NMOS leaves there (`doc/notes/dsh-x-switch.md`). The CD switches open
+on the advanced phases too, virtual-ground side first.
+
 ## Amplifier
 
-The OTA is a PMOS-input folded cascode. The tail carries 600 uA, each input device 300 uA,
-and each cascode branch 100 uA. The NMOS sinks carry 400 uA a side, 250 uA from vbn and
-150 uA set by the CMFB through cmc. Every current source runs at a density that the bias
-block's replicas copy: PMOS at 5 uA/um and NMOS at 10 uA/um, both at L 0.5 um, in fingers of
-5 um. The loop bench measures the differential loop in the phase and in the non-overlap gap,
-each with and without the next stage's 1 pF, because the gap has the highest feedback
-factor and the next stage has already released its capacitor there.
+The OTA is a PMOS-input folded amplifier with no PMOS cascodes: each output is a PMOS source
+over an NMOS cascode and sink, so three devices share what the 0.3 V swing leaves of 1.08 V
+(`doc/notes/ota-output-stack.md`). The tail carries 600 uA and each input device 300 uA at
+L 0.13 um. Each side's sinks carry 375 uA, 225 uA from vbn and 150 uA set by the CMFB through
+cmc, and each cascode branch 75 uA. The sinks, cascodes and PMOS sources are L 0.5 um in 5 um
+fingers. The loop gain is about 57 at idle at tt, and the `ota` bench prints it at idle and
+at the 0.15 V swing edge beside every device's Vds - Vdsat. The loop bench measures the
+differential loop in the phase and in the non-overlap gap, each with and without the next
+stage's 1 pF, because the gap has the highest feedback factor and the next stage has
+already released its capacitor there.
 
 The CMFB is switched-capacitor, with 200 fF sense capacitors and two refresh sets of 100 fF
 that trade places every phase, so both phases load the outputs alike. The refresh sets are
-charged to vcmo - vbcm. vbcm comes from a replica of the cmc-controlled sink, so that the
-output common mode lands on vcmo.
+charged to vcmo - vbcm. vbn and vbcm come from a replica of one OTA half in the bias block,
+so that the output common mode lands on vcmo (`doc/notes/bias-sink-replica.md`).
 
 ## Bias and references
 
-All biases come from the 10 uA reference through a cascoded NMOS master. vcms, vcmi and vcmo
-are taps of one rppd divider fed with 20 uA, and move with the resistor corner (about
-+8 % at ss_hot and -5 % at ff_hot). vbp is decoupled to vdd by 4 pF for supply rejection, and
-vcms by 24 pF to ground.
+All biases come from the 10 uA reference through a cascoded NMOS master. vcms and vcmi are
+taps of an rppd divider, and vcmo is a divider from vdd to vcmi, 0.482 of the way up, so it
+sits in the middle of the OTA's saturated output range and follows the supply. vbp and vbpc
+are decoupled to vdd by 4 pF each for supply rejection, and vcms by 24 pF to ground.
 
 ## Clocks and reset
 
-`ctrl` divides clk by two into ph with kit standard cells. Reset is asserted at once on the
-synchroniser flops and released through two of them. ph has no clear, so it keeps toggling
-under reset, and the damping and the CMFB keep running. The cycle after release loads ph
-with 1, which makes path A the next to track.
+`ctrl` divides clk by two into ph with kit standard cells, on the falling edge of clk.
+Reset is asserted at once on the synchroniser flops and released through two of them. ph
+has no clear, so it keeps toggling under reset, and the damping and the CMFB keep running.
+The cycle after release loads ph with 1, which makes path A the next to track.
+`rtl/ctrl.sv` is the same function. In the long chain benches its flops run in Icarus
+through d_cosim, and the output buffer stays the kit cell on transistors.
 
-`clkgen` makes a pulse that is low for about 3 ns after every rising clk edge, timed by a
-weak NMOS that discharges a 170 fF cap_cmim. The bottom-plate phases p1d and p2d are NOR
-gates of that pulse with the delayed ph and its complement, identical and on one shared
-net, so both sampling instants come from clk and the divider's clk-to-Q never reaches them.
-The top-plate phases follow one advance later (0.93 to 1.83 ns over the corners) and the gap
-between the phases is 2.07 to 4.41 ns (`clkgen` bench, schematic). The block has 62
-transistors.
+`clkgen` makes a pulse after every rising clk edge. The bottom-plate phases p1d and p2d fall
+through identical gates driven by that pulse, so both sampling instants come from clk. ph
+reaches them only through a latch (`select`) that is open while both top-plate phases are
+off, half a period after ph has changed, so the select never moves while a phase is on. The
+top-plate phases follow one advance later. The gap between the phases is a cap_cmim
+discharged through rppd, started only once the top-plate phase has fallen
+(`doc/notes/clkgen-gap-ramp.md`).
+
+| figure | range over the four corners | row |
+|---|---|---|
+| non-overlap (ns) | 1.46 (ff_hot) to 3.40 (ss_cold) | 1 to 5 |
+| bottom-plate advance (ns) | 1.02 (ff_hot) to 2.00 (ss_hot) | 0.5 or more |
+| sampling skew A to B (ps) | -0.65 to -0.03 | within 50 |
+| select margin, ph before the gap (ns) | 51.2 to 52.4 | 5 or more |
+| select margin, latch before the gap closes (ns) | 0.86 (ff_hot) to 2.19 (ss_cold) | 0.3 or more |
+
+The figures come from `signoff sim signoff/rxfe.toml clkgen ctrlclk --corner
+tt,ss_cold,ss_hot,ff_hot` (schematic clkgen and transistor ctrl, phases loaded by the dsh,
+hpnet and cmfb cells); the margins are the `ctrlclk` bench's.
+
+## Layout
+
+dsh is drawn and extracted (`doc/notes/dsh-layout.md`), and every chain bench simulates its
+extraction with each device's fingers merged. The other blocks are simulated from their
+schematics.
+
+![dsh layout](dsh_layout.png)
 
 ## Known weaknesses
 
-- With the fixed-seed mismatch at tt, the largest spur of some seeds is not a harmonic but
-  a tone at fs/2 (SFDR down to 51.9 dB against 76.5 dB nominal, `signoff sim` of the tone
-  bench at tt, schematic). It is the difference of the two paths' offsets, from
-  charge-injection mismatch of the sampling switches and CH mismatch against the difference
-  between the input common mode and vcms. The SFDR row is judged without mismatch, and the
-  fs/2 - fin spur row is met (78.7 dBc at worst), so no row catches it yet.
+- The output misses the charge relation by about 1 % after a full-scale step, from the
+  OTA's finite loop gain (`settle` bench, `static_error_pct`), and the high-pass corner
+  reads 1.2 to 1.6 % under the capacitor ratio for the same reason (`step` bench).
 - The input common mode recovers with a time constant of about 3.5 us after start-up
   (`doc/notes/input-common-mode.md`).
-- A whole-chain transient costs about 2.5 to 3 s a clock on this machine (`doc/cpu.md`).
+- A whole-chain transient costs a few seconds of CPU a clock (`doc/cpu.md`).
