@@ -16,7 +16,7 @@ xbias iref vbp vbpc vbnc vbn vbcm vcms vcmi vcmo vdd 0 bias
 * The loop is broken at the OTA's gates (y on the network side, x on the amplifier side).
 .subckt heldota gpx gnx outp outn vbp vbpc vbnc vbn vbcm vcms vcmi vcmo hi lo vdd params: swing=0
 xota gpx gnx outp outn cmc vbp vbpc vbnc vbn vdd 0 ota
-xhpnet xp xn gpy gny outp outn vcmi vcmo hi lo lo hi vdd 0 hpnet
+xhpnet xp xn gpy gny outp outn vcmi vcmo hi lo hi lo lo hi lo hi vdd 0 hpnet
 xcmfb outp outn cmc vcmo vbcm hi lo lo hi vdd 0 cmfb
 xchp xp vcms cap_cmim w=51.56u l=51.56u
 xchn xn vcms cap_cmim w=51.56u l=51.56u

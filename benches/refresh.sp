@@ -7,6 +7,9 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 xbias iref vbp vbpc vbnc vbn vbcm vcms vcmi vcmo vdd 0 bias
+* The outputs follow vcmo, so an operating point with vcmo above vdd, where the output
+* switches' PMOS conduct and feed it, also solves the deck; the nodeset keeps ngspice off it.
+.nodeset v(vcmo)=0.7 v(vcmi)=0.26
 
 * PHASES
 * p1 charges CD1 and the first refresh set for 100 ns, then p2 resets them for 95 ns, one
