@@ -232,7 +232,9 @@ The fixes below were then corrected by a review of the revised plan (next sectio
        gain.
      - The virtual-ground side of each CD switch pair opens on the advanced phase, before
        the output side, as at the bottom plate.
-     - ``step`` bench (``corner_error_pct``) at every corner.
+     - ``step`` bench (``corner_error_pct``) at every corner. After the fix the corner reads
+       1.2 to 1.6 % under the capacitor ratio, about what the OTA's finite loop gain gives,
+       where it read 3.05 % over it before.
    * - CR9
      - minor
      - The output common mode sat 25 mV above vcmo at ff_hot, and the psr bench's clock

@@ -1,4 +1,4 @@
-# HELPERS
+# PROCEDURES
 proc g {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }

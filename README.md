@@ -10,7 +10,10 @@ between the even and odd paths can make.
 
 Every block is a SPICE subcircuit written by hand on the kit's sg13_lv MOS devices, cap_cmim
 capacitors and rppd resistors, except the regular unit-capacitor arrays of dsh and hpnet,
-which `scripts/units.py` types out. The phase divider is made of the kit's standard cells.
+which `scripts/units.py` types out. The phase divider is made of the kit's standard cells,
+and `rtl/ctrl.sv` is the same function in SystemVerilog, which the long chain benches
+co-simulate. dsh is drawn by one Magic script (`layout/dsh.tcl`), and the chain benches
+simulate its extraction.
 
 ```
           +--------------------- dsh ---------------------+     +------------ hpnet + ota + cmfb ------------+
@@ -46,50 +49,94 @@ which `scripts/units.py` types out. The phase divider is made of the kit's stand
 
 ## Results
 
-| row | limit | tt | worst of the four corners | met |
-|---|---|---|---|---|
-| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 78.7 | 73.6 (ff_hot, seed 3) | yes, stretch too |
-| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 54.4 | 53.7 (ss_hot, seed 2) | yes, stretch too |
-| high-pass corner against the capacitor ratio (%) | -10 to 10 | 3.05 | 3.88 (ss_cold) | yes |
-| OTA settling to 0.1 % (ns) | at most 35 | 13.6 | 17.0 (ss_hot) | yes |
-| SFDR (dB) | at least 60 | 76.5 | 64.9 (ss_hot) | yes |
-| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 164.8 | 208.4 (ff_hot) | yes |
-| power (mW) | at most 2.4, at tt | 1.13 | | yes |
-| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.22 | | yes |
-| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.22 | 0.26 (ss_cold) | yes |
-| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 82.0 | 81.8 (ss_cold) | yes |
-| common-mode loop phase margin, the same four states (deg) | at least 45 | 87.3 | 87.3 (tt) | yes |
-| start-up of bias and output common mode (us) | at most 5 | 2.9 | 3.8 (ss_hot) | yes |
-| model against transistors (dB) | -0.2 to 0.2 | | | not built |
-| logic bench failures | 0 | | | not built |
-| flow setup and hold slack (ns), routing violations | at least 0, 0 | | | not built |
+The chain benches simulate dsh from its extraction (merged fingers, `make layout`) and the
+other blocks from their schematics; this is the view named "extracted dsh" below. Block
+benches name their own view. Runs:
 
-Every figure above comes from one whole run of `signoff run signoff/rxfe.toml` through
-`.ci/run` in a fresh clone (schematic, all four corners, the fixed-seed mismatch run where the
-row has one), which ended in SIGNOFF OPEN with only the model, logic and flow rows open. The
-spur row is judged on the schematic because the layout of dsh is not drawn yet.
+- A: `signoff sim signoff/rxfe.toml tone psr step settle power loop noise startup --samples 0`
+  (the four corners), with loop and noise run again by
+  `signoff sim signoff/rxfe.toml loop noise --samples 0` after the held-point fix
+  (`doc/notes/held-damping-offset.md`).
+- B: `signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold,ss_hot,ff_hot`, nominal and
+  the rows' four fixed seeds at each corner.
+- C: `signoff sim signoff/rxfe.toml clkgen ctrlclk --corner tt,ss_cold,ss_hot,ff_hot`.
+- D: `signoff sim benches/records.toml refresh ota --samples 0` at the four corners and the
+  crossings (`doc/crossings.md`).
+- E: `signoff run signoff/dsh.toml` (`doc/notes/dsh-layout.md`).
+
+### Specification rows
+
+| row | limit | tt | worst of the four corners | met | view | run |
+|---|---|---|---|---|---|---|
+| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 79.3 | 78.5 (ss_cold, seed 4) | yes, stretch too | extracted dsh | B |
+| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 45.0 | 43.9 (ss_hot, seed 4) | yes; stretch missed in 8 of 16 runs | extracted dsh | B |
+| high-pass corner against the capacitor ratio (%) | -10 to 10 | -1.40 | -1.58 (ff_hot) | yes | extracted dsh | A |
+| OTA settling to 0.1 % (ns) | at most 35 | 17.0 | 23.9 (ss_hot) | yes | extracted dsh | A |
+| SFDR (dB) | at least 60 | 93.1 | 74.7 (ff_hot) | yes | extracted dsh | A |
+| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 160.8 | 205.1 (ff_hot) | yes | extracted dsh | A |
+| power (mW) | at most 2.4, at tt | 1.08 | | yes | extracted dsh | A |
+| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.24 | | yes | extracted dsh | A |
+| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.24 | 0.26 (ss_cold) | yes | extracted dsh | A |
+| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 76.1 | 75.4 (ss_cold) | yes | extracted dsh | A |
+| common-mode loop phase margin, the same four states (deg) | at least 45 | 90.1 | 90.1 (tt) | yes | extracted dsh | A |
+| start-up of bias and output common mode (us) | at most 5 | 2.45 | 2.45 (tt, ss_hot, ff_hot) | yes | extracted dsh, transistor ctrl | A |
+| model against transistors (dB) | -0.2 to 0.2 | | | not built | | |
+| logic bench failures | 0 | | | not built | | |
+| flow setup and hold slack (ns), routing violations | at least 0, 0 | | | not built | | |
+
+### Project rows
+
+| row | limit | tt | worst of the four corners | view | run |
+|---|---|---|---|---|---|
+| SFDR with the spur's four seeds, the fs/2 line included (dB) | at least 60 | 66.2 (seed 4) | 62.7 (ff_hot, seed 4) | extracted dsh | B |
+| worst OTA Vds - Vdsat over the tone bench's samples (mV) | at least 0 | 116.9 | 78.5 (ss_hot) | extracted dsh | A |
+| select margin, ph settled before the gap opens (ns) | at least 5 | 51.49 | 51.23 (ff_hot) | schematic | C |
+| select margin, latch settled before the gap closes (ns) | at least 0.3 | 1.35 | 0.86 (ff_hot) | schematic | C |
+| path A first after release, load seen, ph misses under reset | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | schematic | C |
+| non-overlap (ns) | 1 to 5 | 2.15 | 1.46 (ff_hot) | schematic | C |
+| bottom-plate advance (ns) | at least 0.5 | 1.24 | 1.02 (ff_hot) | schematic | C |
+| sampling skew A to B (ps) | -50 to 50 | -0.65 | -0.65 (tt) | schematic | C |
+| CD reset residual after one phase (%) | at most 0.1 | 0.0002 | 0.0002 (ss_cold) | schematic | D |
+| CMFB refresh residual after one phase (%) | at most 0.1 | 0.0003 | 0.0004 (ff_hot) | schematic | D |
+| A/B sampled offset at X (uV), signoff/dsh.toml | at most 50 | 1.95 | 1.95 (tt, of tt, ss_cold, ff_hot) | extracted | E |
+
+For a row with seeds, the tt column is the worst of the tt runs. The fs/2 line under
+mismatch misses the plan's 66 dBc target in two of the sixteen seeded runs (64.5 and 62.7
+dBc, ff_hot seeds 2 and 4), while SFDR keeps its 60 dB row; the 40-seed distribution comes
+with the model. `signoff run signoff/rxfe.toml` in `.ci/run` repeats every run above with the
+same seeds.
 
 ## Commands
 
-The main job, the tone bench at the typical corner, printing gain, spur and SFDR:
+The main job, the tone bench at the typical corner, printing gain, spur, SFDR and the fs/2
+line:
 
     make tone
 
 The tests (the measurement code's unit tests, then `signoff run` on every configuration in
-`signoff/`):
+`signoff/`, which first builds ctrl's RTL for the co-simulation and draws, checks and
+extracts dsh):
 
     make test
 
-Other corners are run with `make tone CORNER=ss_cold`, and the switch sweep of the switches'
-on-resistance against level with `make sweep`.
+| target | what it does |
+|---|---|
+| `make tone CORNER=ss_cold` | the tone bench at another corner |
+| `make sweep` | on-resistance of the switches against level at ss_cold, with its plot |
+| `make rtl` | `build/rtl/ctrl.vvp`, ctrl's RTL for d_cosim |
+| `make layout` | dsh drawn by `layout/dsh.tcl`, its rule figures, its extraction with the fingers merged, device counts and plate capacitances |
+| `make layout_png` | `doc/dsh_layout.png` |
+| `make crossings` | block benches and the tone bench at the crossings of the ranges (`doc/crossings.md`), outside CI |
+| `make cpu` | CPU time and Newton iterations a clock, transistor ctrl against co-simulated (`doc/cpu.md`) |
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy (pytest
-and matplotlib are installed by `.ci/run`), and `signoff`, the sign-off command that the
-machine provides. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the pending list in
-`signoff/pending`, which CI prints.
+The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, Netgen and KLayout
+for the layout, Icarus Verilog for the co-simulated ctrl (installed by `.ci/run` where it
+is missing), Python 3 with numpy (pytest and matplotlib are installed by `.ci/run`), and
+`signoff`, the sign-off command that the machine provides. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on the pending list in `signoff/pending`, which CI prints.
 
 The limits are a copy of the locked specification rows in `signoff/rxfe.limits.toml`, made
 with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
@@ -99,4 +146,5 @@ with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 - `doc/design_review.rst`: the review findings and the test or run that covers each.
 - `doc/design.md`: design notes, sizes and levels, including the switch sweep.
 - `doc/cpu.md`: simulation time per clock and of the sign-off run.
+- `doc/crossings.md`: the block benches at the crossings of the ranges.
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.

@@ -1,28 +1,37 @@
 # Simulation time
 
-All figures were taken on the 8-core machine that runs CI, with other simulations running
-beside them, so they are upper estimates.
+A chain transient costs about 500 time points and 1,700 Newton iterations a clock, whatever
+the ctrl view. The co-simulated ctrl takes the divider's flops out of the matrix, which
+cuts the CPU time of a clock by about 43 %:
 
-| run | clocks | wall time | per clock |
+    make cpu
+
+runs `signoff sim benches/records.toml cpu --corner tt`. The cpu bench runs two 20-clock
+chains at tt side by side, each on one ngspice thread: one with ctrl on the kit's cells on
+transistors, one with its flops in Icarus through d_cosim. The dsh is the merged extraction
+and the other blocks the schematics. The CPU seconds are the ngspice process's own
+(user and system), from `wait4`.
+
+| ctrl | CPU s a clock | Newton iterations a clock | time points a clock |
 |---|---|---|---|
-| whole chain at tt, 20 clocks (`rusage`), first clkgen (130 MOS) | 20 | 63 s | 3.1 s |
-| the same with ideal phase sources in place of clkgen | 20 | 22 s | 1.1 s |
-| the same, first and present clkgen back to back on a busy machine | 20 | 90 s and 56 s | 4.5 s and 2.8 s |
-| tone bench at tt with the present clkgen and options, nominal and four seeds in parallel | 256 | 16.7 min | 3.9 s |
-| one whole `signoff run signoff/rxfe.toml` (CI's `.ci/run`), two runs | about 9,750 | 63.3 and 58.7 min | |
+| transistors (kit cells) | 3.35 | 1,725 | 494 |
+| co-simulated (`rtl/ctrl.sv` in Icarus) | 1.90 | 1,727 | 505 |
 
-The first clkgen cost about two thirds of the chain's time, so it was redrawn with 62
-transistors (`doc/notes/clkgen-timing.md`). trtol 1, which the configuration needs against
-stops at clock edges (`doc/notes/timestep-at-clock-edges.md`), costs some of that back.
+The run was made with three other simulations on the machine, so the figures are upper
+estimates. The startup bench keeps the transistor ctrl; every other chain bench uses the
+co-simulated one.
+
+## Options
+
+chgtol = 1e-13 made the tone bench about 1.5 times faster at tt and ss_cold, with the gain
+unchanged and SFDR within 0.5 dB. The PWL clock edges (`doc/notes/timestep-at-clock-edges.md`)
+cost about 10 % of a tone run at tt. A 0.1 ns maximum step would cost about twice the time,
+and `method=gear maxord=2` about 25 % more.
 
 ## Sign-off run
 
-The sign-off run simulates about 9,750 clocks of the chain: the tone bench (256 clocks) and
-the psr bench (160 clocks) at four corners, the tone bench nominal and with four seeds and
-the psr bench with four seeds, and the step,
-settle, startup, loop and noise benches (32 to 80 clocks) at four corners. At 3.1 s a clock
-that was estimated at about 500 CPU minutes. The whole run of `.ci/run` in a fresh clone took
-63.3 minutes of wall time and 476 CPU minutes on 8 cores, and a second one 58.7 minutes and
-450 CPU minutes. This is over the 25 minutes planned
-for 8 cores and the 30 minutes that CI aims at, and under the 120-minute CI limit. On a
-2-core machine the same run would take about 4 hours and miss the CI limit.
+The sign-off run simulates about 9,800 chain clocks: the tone bench (257 clocks) and the psr
+bench (161 clocks) at the four corners, each nominal and with four seeds, and the step,
+settle, power, startup, loop and noise benches (32 to 81 clocks) at the four corners. The
+block benches, the planted faults and the dsh layout, extraction and its offset bench add
+a few minutes.

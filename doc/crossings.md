@@ -38,15 +38,23 @@ from its extraction, every other block from its schematic. The corners are defin
 | refresh, CMFB residual, % (0.1 or less) | 0.0003 | 0.0002 | 0.0003 | 0.0002 | 0.0004 |
 | settle, ns (35 or less) | 19.1 | 13.2 | 16.1 | 17.0 | 20.2 |
 | settle, static error against the charge relation, % | -1.42 | -0.52 | -0.61 | -0.81 | -1.05 |
-| tone, SFDR, dB (60 or more) | 75.1 | 90.5 | see below | 95.9 | 76.4 |
-| tone, worst OTA headroom over the samples, mV (0 or more) | 64.6 | 150.6 | see below | 106.1 | 122.2 |
-| tone, gain, dB | 0.21 | 0.29 | see below | 0.26 | 0.24 |
+| tone, SFDR, dB (60 or more) | 75.1 | 90.5 | 88.2, see below | 95.9 | 76.4 |
+| tone, worst OTA headroom over the samples, mV (0 or more) | 64.6 | 150.6 | 165.2, see below | 106.1 | 122.2 |
+| tone, gain, dB | 0.21 | 0.29 | 0.28, see below | 0.26 | 0.24 |
 | dsh A/B offset, uV (50 or less) | 0.67 | 1.35 | 0.30 (ss 1.32 V -40 C) | | |
 
 The dsh offset bench runs on signoff/dsh.toml's corners with `--at`: ff_hot at vdd=1.08,
 ff_hot at temp=-40 and ss_cold at vdd=1.32, at the extracted corners' passives.
 
 ## Misses
+
+- The tone run at ss_high_cold stopped with "timestep too small" at 2.55 us, on node iref,
+  3.3 ns after a rising clk edge. Copies of its deck in the run folder, run with ngspice,
+  stopped at the same kind of point with gmin 1e-11 (0.55 us), with 1 pF on the iref pin
+  (1.75 us) and with xmu 0.4 (4.65 us), and ran through with `method=gear maxord=2` (10.7
+  min) and with a 0.1 ns maximum step (17.3 min, SFDR 88.2 dB, which the table gives; the
+  gear copy read 89.1 dB). The configuration keeps the trapezoidal method
+  (`doc/notes/timestep-at-clock-edges.md`).
 
 - ota bench at ss_passive_fast (ss devices at -40 C and 1.08 V, fast passives, vcmi at
   0.23 V): the bench's held plus and minus states settle at 288 mV a side instead of the

@@ -26,3 +26,22 @@ Fix: the configuration uses trapezoidal integration with reltol 1e-4, rshunt 1e1
 trtol 1. The 200 fF pin capacitances stay in the testbenches as the estimate of pad and
 routing. The failures move from edge to edge with small changes, so any later run that stops
 this way is a fault of the run, never a pass.
+
+## Edges in pieces, and the stop at ss_high_cold
+
+The chain clock is now a PWL source whose edges are drawn in 0.1 ns pieces
+(`benches/rig.inc`, and alike in the startup bench). ngspice ends a step at every corner
+of a PWL source, so no step crosses a whole edge, which was the step that preceded the
+stops above. On a copy of the tone deck at tt this cost 8.3 min against 7.6 min for the plain
+deck, where a 0.1 ns maximum step everywhere cost 15.8 min; gain, spur and SFDR agreed
+within 0.4 dB. The chain runs of the four corners (tone, psr, step, settle, power, loop,
+noise, startup, 40 runs with the reruns) then ran without a stop.
+
+At the ss 1.32 V -40 C crossing the tone run still stopped, at 2.55 us on node iref, 3.3 ns
+after a rising clk edge and not on it (`doc/crossings.md`). The trapezoidal method stopped
+there with xmu 0.4, gmin 1e-11 or 1 pF on the iref pin, at other times; `method=gear
+maxord=2` (about 25 % slower at tt and ff_hot, gain within 0.001 dB and SFDR within 2.7 dB
+of the trapezoidal runs) and a 0.1 ns maximum step (about twice as slow) ran through. The
+configuration keeps the trapezoidal method, because every chain run at the four corners,
+nominal and with the rows' seeds (about 80 runs), ran through with it. A stop at a crossing
+is recorded there, and a stop in a sign-off run fails that run.
