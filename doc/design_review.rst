@@ -6,7 +6,9 @@ specification and the plan. Each finding below is held by a test or a run of the
 or says plainly which stage builds it. A second set of cases (R2.x) was found later by
 reading the plan and the specification. "Built" means the bench or test exists and runs in
 CI; whether its figure meets the specification is in the README's results table and in
-``signoff/pending``.
+``signoff/pending``. The bias, ota and switch_sweep benches hold no row, so
+``signoff run`` does not run them; they are run with ``signoff sim`` (the bias bench at the
+four corners gave a worst OTA device margin of 94 mV, the ota bench 75 mV at 0.15 V a side).
 
 First review
 ------------

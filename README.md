@@ -103,8 +103,9 @@ benches name their own view. Runs:
 For a row with seeds, the tt column is the worst of the tt runs. The fs/2 line under
 mismatch misses the plan's 66 dBc target in two of the sixteen seeded runs (64.5 and 62.7
 dBc, ff_hot seeds 2 and 4), while SFDR keeps its 60 dB row; the 40-seed distribution comes
-with the model. `signoff run signoff/rxfe.toml` in `.ci/run` repeats every run above with the
-same seeds.
+with the model. `signoff run` in `.ci/run` repeats every four-corner run above with the same seeds, and in
+a fresh clone it gave the same worst figures and ended in SIGNOFF OPEN with only the pending
+rows open (38.5 minutes on 8 cores, `doc/cpu.md`).
 
 ## Commands
 

@@ -35,3 +35,13 @@ bench (161 clocks) at the four corners, each nominal and with four seeds, and th
 settle, power, startup, loop and noise benches (32 to 81 clocks) at the four corners. The
 block benches, the planted faults and the dsh layout, extraction and its offset bench add
 a few minutes.
+
+The whole `.ci/run` in a fresh clone, with nothing else running, took 38.5 minutes of wall
+time and 290 CPU minutes (user and system of every process it started) on 8 cores. It
+ended in SIGNOFF PASS for dsh and SIGNOFF OPEN for rxfe with only the pending rows open.
+That is 8.5 minutes over the 30-minute aim and within the 120-minute CI limit. The tone
+and psr runs with their seeds make most of it: 40 runs of 161 to 257 clocks at 1.9 to 3 s
+a clock, about 240 of the 290 CPU minutes by their run times, and the last tone runs set
+the end of the run. The first chain, with the transistor ctrl, no chgtol and the
+schematic dsh, took 58.7 to 63.3 minutes and 450 to 476 CPU minutes for the same runs.
+On a 2-core machine this run would take about 2.5 hours and miss the CI limit.
