@@ -49,7 +49,9 @@ xplus gpp gnp opp onp vbp vbpc vbnc vbn vbcm vcms vcmi vcmo hi lo vdd heldota sw
 xminus gpm gnm opm onm vbp vbpc vbnc vbn vbcm vcms vcmi vcmo hi lo vdd heldota swing=-0.15
 
 * STARTING GUESS
+* Each state also solves with the OTA saturated and its gates apart, so the gates are guessed too.
 .nodeset v(opi)=0.65 v(oni)=0.65 v(opp)=0.8 v(onp)=0.5 v(opm)=0.5 v(onm)=0.8
+.nodeset v(gpi)=0.25 v(gni)=0.25 v(gpp)=0.25 v(gnp)=0.25 v(gpm)=0.25 v(gnm)=0.25
 
 .control
 set num_threads=1

@@ -32,8 +32,8 @@ from its extraction, every other block from its schematic. The corners are defin
 | ctrlclk select margin, latch, ns (0.3 or more) | 0.81 | 1.02 | 1.91 | 1.25 | 1.56 |
 | ctrlclk path A first, load checked, misses | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
 | bias, worst OTA device margin, mV | 64.6 | 156.5 | 185.4 | 140.6 | 112.7 |
-| ota bench, worst headroom at 0.15 V a side, mV (50 or more) | 61.7 | 148.5 | 163.0 | -29.1, see below | 119.4 |
-| ota bench, loop gain idle and at the edge | 44.8, 41.4 | 66.3, 63.8 | 73.3, 70.4 | 61.8, 39.8 | 53.8, 51.9 |
+| ota bench, worst headroom at 0.15 V a side, mV (50 or more) | 61.7 | 148.5 | 163.0 | 103.7, see below | 119.4 |
+| ota bench, loop gain idle and at the edge | 44.8, 41.4 | 66.3, 63.8 | 73.3, 70.4 | 60.6, 56.5 | 53.8, 51.9 |
 | refresh, CD residual, % (0.1 or less) | 0.0001 | 0.0001 | 0.0002 | 0.0001 | 0.0002 |
 | refresh, CMFB residual, % (0.1 or less) | 0.0003 | 0.0002 | 0.0003 | 0.0002 | 0.0004 |
 | settle, ns (35 or less) | 19.1 | 13.2 | 16.1 | 17.0 | 20.2 |
@@ -56,12 +56,13 @@ ff_hot at temp=-40 and ss_cold at vdd=1.32, at the extracted corners' passives.
   gear copy read 89.1 dB). The configuration keeps the trapezoidal method
   (`doc/notes/timestep-at-clock-edges.md`).
 
-- ota bench at ss_passive_fast (ss devices at -40 C and 1.08 V, fast passives, vcmi at
-  0.23 V): the bench's held plus and minus states settle at 288 mV a side instead of the
-  150 mV that they set, the loop gain at the edge falls to 39.8, and the worst device reads
-  -29 mV. The cause was not traced. The chain's own swing is 0.1 V a side, and the tone
-  bench at the same crossing reads 106 mV of headroom and 95.9 dB of SFDR. The miss is
-  listed in `signoff/pending`.
+- ota bench at ss_passive_fast: the first run's held plus and minus states settled at
+  288 mV a side instead of the 150 mV that they set, with the OTA saturated and its gates
+  apart, and the worst device read -29 mV. That is a second solution of the bench's
+  operating point, not of the circuit: with the gates added to the bench's nodeset the same
+  crossing reads 103.7 mV at 149 mV a side, and the other eight cases are unchanged
+  (`signoff sim benches/records.toml ota --samples 0` at the four corners and the five
+  crossings).
 - The refresh and ota benches failed at every case in the first run, for reasons of the
   benches themselves (`doc/notes/refresh-and-ota-benches.md`); the figures above are from
   the mended benches, run again at the crossings with the same command narrowed to those

@@ -13,6 +13,12 @@ Fix: the held p1 state now drives all eight phase ports (p1 and p1d on, p2 and p
 At the corners the bench then read a loop gain of 48.6 to 63.1 at idle and 44.2 to 58.7 at
 the swing edge, and a worst headroom of 75.4 mV (ss_hot).
 
+At the ss_passive_fast crossing the held plus and minus states then found a second
+operating point, with the OTA saturated, the gates apart and the outputs 288 mV a side
+instead of 150 mV, so the worst device read -29 mV. The bench's nodeset now guesses the
+gates at 0.25 V as well as the outputs, and that crossing reads 103.7 mV at 149 mV a side
+with the other cases unchanged.
+
 ## refresh bench
 
 The damping reset and CMFB refresh residuals read 38 to 54 % at tt, ss_hot and ff_hot, and
