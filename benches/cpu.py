@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 from measure import MeasureError, print_figures, run_dir
-from ngrun import compose
+from ngrun import check_log, compose
 
 CLOCKS = 20
 DECKS = {"transistor": "cpu_transistor.cir", "cosim": "cpu_cosim.cir"}
@@ -37,9 +37,7 @@ def main():
         log.close()
         with open(log.name) as handle:
             text = handle.read()
-        errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")]
-        if status != 0 or errors:
-            raise MeasureError(f"{name}: ngspice failed ({status}): {'; '.join(errors[:3])}")
+        check_log(name, status, text)
         found = counts(text)
         figures[f"cpu_s_per_clock_{name}"] = (usage.ru_utime + usage.ru_stime) / CLOCKS
         figures[f"newton_per_clock_{name}"] = found["iterations"] / CLOCKS

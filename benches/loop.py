@@ -23,7 +23,7 @@ def margins(folder, voltage_file, current_file):
 
 def main():
     folder = run_dir()
-    run_settled_then_held("loop_held.cir", "loop_held.sp", folder)
+    settled = run_settled_then_held("loop_held.cir", "loop_held.sp", folder)
     differential = margins(folder, "loop_dv.dat", "loop_di.dat")
     common = margins(folder, "loop_cv.dat", "loop_ci.dat")
     figures = {"pm_deg": min(pm for pm, _ in differential.values()),
@@ -33,7 +33,7 @@ def main():
         figures[f"ugf_{case}_mhz"] = differential[case][1] / 1e6
         figures[f"cm_pm_{case}_deg"] = common[case][0]
         figures[f"cm_ugf_{case}_mhz"] = common[case][1] / 1e6
-    finish_held(folder, figures, "loop")
+    finish_held(folder, figures, "loop", settled)
 
 
 if __name__ == "__main__":

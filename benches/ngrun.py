@@ -34,27 +34,34 @@ def run(body, name, folder, minutes=20, params=None):
         except subprocess.TimeoutExpired:
             raise MeasureError(f"{name}: ngspice ran past {minutes} minutes")
     with open(log) as handle:
-        errors = [line.strip() for line in handle if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+        check_log(name, result.returncode, handle.read())
     return log
 
 
+def check_log(name, status, text):
+    """Fail when ngspice exited non-zero or logged an error line."""
+    errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")]
+    if status != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed ({status}): {'; '.join(errors[:3])}")
+
+
 def run_settled_then_held(body, name, folder):
-    """The settled transient first, then the held deck with X held at the level it settled to."""
+    """The settled transient first, then the held deck with X and the virtual grounds' offset
+    taken from it. Returns those levels."""
     run("settled.cir", "settled.sp", folder)
     params = {"xlevel": settled_mean(folder, "settled.dat", ["xp", "xn"]),
               "goffset": damping_offset(folder, "settled.dat", "settled_refs.dat")}
     run(body, name, folder, params=params)
+    return params
 
 
-def finish_held(folder, figures, bench):
+def finish_held(folder, figures, bench, settled):
     """Print the figures with the held point against the settled transient and the settled
     transient's probes, and fail when the held point is more than 5 mV off."""
     worst, levels = compare_held(folder, "held_op.dat", "settled.dat")
     figures.update(levels)
     figures["op_delta_mv"] = worst
-    figures["damping_offset_mv"] = damping_offset(folder, "settled.dat", "settled_refs.dat") * 1e3
+    figures["damping_offset_mv"] = settled["goffset"] * 1e3
     figures.update(probe_figures(folder, sample_times(50.5e-9 + 79e-7, 2)))
     print_figures(figures)
     if worst > 5.0:

@@ -13,7 +13,7 @@ OTA = ".xota."
 
 def main():
     folder = run_dir()
-    run_settled_then_held("noise_held.cir", "noise_held.sp", folder)
+    settled = run_settled_then_held("noise_held.cir", "noise_held.sp", folder)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
     if not math.isfinite(temperature):
         raise MeasureError("SIGNOFF_TEMP is not set")
@@ -47,7 +47,7 @@ def main():
     }
     figures = {"noise_uvrms": noise_sum_uv(parts)}
     figures.update({f"noise_{name}_uv": value for name, value in parts.items()})
-    finish_held(folder, figures, "noise")
+    finish_held(folder, figures, "noise", settled)
 
 
 if __name__ == "__main__":
