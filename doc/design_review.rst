@@ -8,7 +8,8 @@ reading the plan and the specification. "Built" means the bench or test exists a
 CI; whether its figure meets the specification is in the README's results table and in
 ``signoff/pending``. The bias, ota and switch_sweep benches hold no row, so
 ``signoff run`` does not run them; they are run with ``signoff sim`` (the bias bench at the
-four corners gave a worst OTA device margin of 94 mV, the ota bench 75 mV at 0.15 V a side).
+four corners gave a worst OTA device margin of 94 mV, the ota bench 75 mV at 0.15 V a side,
+both on the schematic, ``signoff sim signoff/rxfe.toml bias ota --samples 0``).
 
 First review
 ------------
