@@ -10,6 +10,7 @@ HOLD = 1.5e-9     # X is read this long after its switch opens, while both X swi
 COUNT = 3         # ends of drive a path
 BEFORE = 0.3e-9   # top plate read this long before the input switch opens, after the bottom plate has
 SETTLED = 1.0e-9  # and this long after, before the next phase starts
+COLUMNS = ["xp", "xn", "p1d", "p2d", "p1", "p2", "tap", "tan", "tbp", "tbn"]
 
 
 def falling(t, v, level, after):
@@ -40,8 +41,7 @@ def kick(t, top, track):
 
 
 def main():
-    names = ["xp", "xn", "p1d", "p2d", "p1", "p2", "tap", "tan", "tbp", "tbn"]
-    columns = read_columns(os.path.join(run_dir(), "dsh_offset.dat"), names)
+    columns = read_columns(os.path.join(run_dir(), "dsh_offset.dat"), COLUMNS)
     t = columns["xp"][0]
     x = columns["xp"][1] - columns["xn"][1]
     offset = ab_offset(t, x, columns["p1d"][1], columns["p2d"][1])

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -16,12 +17,24 @@ def compose(body, name, folder, params=None):
         if not path or not os.path.isfile(path):
             raise MeasureError(f"{label} does not name a file")
     with open(os.path.join(ROOT, "benches", body)) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
+        text = without_listed_cells(handle.read(), netlist).replace("$ROOT", ROOT)
     deck = os.path.join(folder, name)
     lines = "".join(f".param {key}={value:.6g}\n" for key, value in (params or {}).items())
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{lines}{text}")
     return deck
+
+
+def without_listed_cells(text, netlist):
+    """The deck without its own .include of a cell that the netlist defines, as signoff drops it."""
+    with open(netlist) as handle:
+        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")}
+    kept = []
+    for line in text.splitlines(keepends=True):
+        match = re.match(r"\s*\.include\s+\S*/cells/(\w+)\.sp\s*$", line, re.IGNORECASE)
+        if not (match and match.group(1).lower() in defined):
+            kept.append(line)
+    return "".join(kept)
 
 
 def run(body, name, folder, minutes=20, params=None):

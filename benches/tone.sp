@@ -5,9 +5,11 @@
 .model ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=10p)
 .include $ROOT/benches/probes.inc
 
+* the tone, bin 13 of the last 128 clocks; other bins for the passband record outside CI
+.param fin=1.015625e6
 vdd vdd 0 {vdd}
-vinp sinp 0 sin(0.2 0.1 1.015625e6)
-vinn sinn 0 sin(0.2 -0.1 1.015625e6)
+vinp sinp 0 sin(0.2 0.1 {fin})
+vinn sinn 0 sin(0.2 -0.1 {fin})
 
 .control
 set num_threads=1

@@ -1,0 +1,215 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CH, CI, CF, CD = 4.0e-12, 1.785e-12, 1.47e-12, 0.105e-12
+IDEAL = {"ch_a": CH, "ch_b": CH, "ci": CI, "cf": CF, "cd1": CD, "cd2": CD, "cx": 0.0, "cg": 0.0, "a0": 1e9,
+         "tau_ota": 0.0, "t_gap": 2e-9, "t_sample_a": 1e-9, "t_sample_b": 1e-9, "tau_a": 0.0, "tau_b": 0.0,
+         "offset_a": 0.0, "offset_b": 0.0, "noise": 0.0}
+FS = 10e6
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    path = str(tmp_path_factory.mktemp("model") / "model.vvp")
+    sources = [os.path.join(ROOT, source) for source in model.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", path] + sources, check=True)
+    return path
+
+
+def simulate(binary, folder, parameters, *plusargs):
+    """Samples of the model testbench: time, input, output and the path tracking."""
+    params = os.path.join(folder, "model.params")
+    samples = os.path.join(folder, "samples.dat")
+    model.write_parameters(params, parameters)
+    result = subprocess.run(["vvp", "-n", binary, f"+rxfe_params={params}", f"+samples={samples}"] + list(plusargs),
+                            cwd=folder, capture_output=True, text=True)
+    return result, samples
+
+
+def samples_of(binary, folder, parameters, *plusargs):
+    result, samples = simulate(binary, folder, parameters, *plusargs)
+    assert result.returncode == 0 and "fatal" not in result.stdout.lower(), result.stdout
+    return np.genfromtxt(samples, missing_values="x", filling_values=-1)
+
+
+def reference_run(data, parameters, amplitude=0.2, frequency=1e6):
+    """The charge equations on the model's own clock, solved as three nodal equations a period.
+
+    The path that tracked in a period samples 1 ns after the next rising edge; the other path's CH
+    joins X. Charge is conserved on X and on the virtual ground G, which sits at -y/a0, and the
+    output is -y. A path that drives X keeps X on its CH.
+    """
+    p = dict(IDEAL, **parameters)
+    edges = data[:, 0] + 5e-9
+    track = data[:, 3]
+    v = amplitude * np.sin(2 * np.pi * frequency * (edges + 1e-9))
+    held = {1: 0.0, 0: 0.0}
+    ch = {1: p["ch_a"], 0: p["ch_b"]}
+    x = g = y = 0.0
+    residue = math.exp(-(1e-7 - p["t_gap"]) / p["tau_ota"]) if p["tau_ota"] > 0 else 0.0
+    out = [0.0]
+    for k in range(len(data) - 1):
+        if track[k] in (0, 1):
+            held[track[k]] = v[k]
+        path_a_tracks = track[k + 1] == 1
+        drive = 0 if path_a_tracks else 1
+        cd = p["cd1"] if path_a_tracks else p["cd2"]
+        c_x = ch[drive] + p["ci"] + p["cx"]
+        matrix = np.array([[c_x, -p["ci"], 0.0],
+                           [-p["ci"], p["ci"] + p["cf"] + cd + p["cg"], -(p["cf"] + cd)],
+                           [0.0, 1.0, 1.0 / p["a0"]]])
+        rhs = np.array([ch[drive] * held[drive] + p["ci"] * (x - g) + p["cx"] * x,
+                        p["ci"] * (g - x) + p["cf"] * (g - y) + p["cg"] * g, 0.0])
+        x_final, _, y_final = np.linalg.solve(matrix, rhs)
+        y = y_final + (y - y_final) * residue
+        x = x_final + (x - x_final) * residue
+        g = -y / p["a0"]
+        held[drive] = x
+        out.append(-y)
+    return np.array(out)
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("frequency, tone_bin", [(1e6, 40), (2e6, 80), (4e6, 160)])
+def test_passband_is_the_ideal_charge_model(binary, tmp_path, frequency, tone_bin):
+    data = samples_of(binary, tmp_path, IDEAL, f"+frequency={frequency}", "+clocks=800")
+    figures = measure.tone_figures(data[400:, 2], data[400:, 1], tone_bin)
+    expected = 20 * math.log10(abs(measure.chain_response(np.exp(2j * np.pi * frequency / FS), CH, CI, CF, CD)))
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_output_follows_the_charge_equations_sample_by_sample(binary, tmp_path):
+    data = samples_of(binary, tmp_path, IDEAL, "+clocks=60")
+    assert np.max(np.abs(data[:, 2] - reference_run(data, IDEAL))) < 1e-6
+
+
+def test_step_decays_at_the_capacitor_corner(binary, tmp_path):
+    data = samples_of(binary, tmp_path, IDEAL, "+amplitude=0", "+step=0.05", "+step_time=3e-6", "+clocks=70")
+    after = data[35:65, 2]
+    corner = measure.decay_corner_khz(after)
+    assert corner == pytest.approx(measure.expected_corner_khz(CF, CD), rel=0.005)
+    assert after[0] > 0
+
+
+@pytest.mark.parametrize("ch_a, ch_b", [(CH * 1.01, CH), (CH, CH * 1.01)])
+def test_ch_mismatch_image_is_the_charge_equations(binary, tmp_path, ch_a, ch_b):
+    parameters = dict(IDEAL, ch_a=ch_a, ch_b=ch_b)
+    data = samples_of(binary, tmp_path, parameters, "+frequency=1.015625e6", "+clocks=256")
+    spur = measure.tone_figures(data[128:, 2], data[128:, 1], 13)["spur_dbc"]
+    reference = measure.tone_figures(reference_run(data, parameters, frequency=1.015625e6)[128:], data[128:, 1], 13)
+    assert spur == pytest.approx(reference["spur_dbc"], abs=0.2)
+    assert 50 < spur < 75
+
+
+def test_finite_gain_parasitics_and_settling_follow_the_charge_equations(binary, tmp_path):
+    parameters = dict(IDEAL, a0=50.0, cx=40e-15, cg=30e-15, tau_ota=20e-9, cd2=0.12e-12)
+    data = samples_of(binary, tmp_path, parameters, "+clocks=200")
+    reference = reference_run(data, parameters)
+    assert np.max(np.abs(data[:, 2] - reference)) < 1e-6
+    ideal = samples_of(binary, tmp_path, IDEAL, "+clocks=200")
+    assert np.max(np.abs(ideal[:, 2] - reference)) > 1e-3
+
+
+def test_ktc_noise_matches_the_charge_equations_with_the_same_sources(binary, tmp_path):
+    temperature = 400.0
+    data = samples_of(binary, tmp_path, dict(IDEAL, noise=1.0, temperature=temperature, seed=7), "+amplitude=0",
+                      "+clocks=4000")
+    rng = np.random.default_rng(3)
+    kt2 = 2 * measure.BOLTZMANN * temperature
+    count = 4000
+    x = y = 0.0
+    cd_left = 0.0
+    out = []
+    series = CH * CI / (CH + CI)
+    for _ in range(count):
+        held = rng.normal(0, math.sqrt(kt2 / CH))
+        x_new = (CH * held + CI * x) / (CH + CI)
+        y = (CF * y + CI * (x_new - x) - CD * cd_left) / (CF + CD)
+        x = x_new + rng.normal(0, math.sqrt(kt2 / series))
+        cd_left = rng.normal(0, math.sqrt(kt2 / CD))
+        out.append(y)
+    expected = np.std(out[100:])
+    assert np.std(data[100:, 2]) == pytest.approx(expected, rel=0.08)
+
+
+# BAD INPUT
+
+def test_unknown_parameter_fails(binary, tmp_path):
+    result, _ = simulate(binary, tmp_path, dict(IDEAL, ch_c=1e-12))
+    assert "unknown parameter ch_c" in result.stdout
+
+
+def test_negative_capacitor_fails(binary, tmp_path):
+    result, _ = simulate(binary, tmp_path, dict(IDEAL, cd1=-1e-15))
+    assert "must be positive" in result.stdout
+
+
+def test_garbled_parameter_file_fails(binary, tmp_path):
+    params = tmp_path / "model.params"
+    params.write_text("ch_a four\n")
+    result = subprocess.run(["vvp", "-n", binary, f"+rxfe_params={params}", f"+samples={tmp_path / 's.dat'}"],
+                            capture_output=True, text=True)
+    assert "unreadable line" in result.stdout or "unknown parameter" in result.stdout
+
+
+# BENCH PARSERS
+
+def test_meas_values_reads_ngspice_lines(tmp_path):
+    log = tmp_path / "clkgen.log"
+    log.write_text("tclk                =  2.505000e-07\noff1d               =  3.512e-07 at= 1\n")
+    assert model.meas_values(str(log), ["tclk", "off1d"]) == {"tclk": 2.505e-7, "off1d": 3.512e-7}
+    with pytest.raises(MeasureError):
+        model.meas_values(str(log), ["off2d"])
+
+
+def test_clock_parameters_fold_into_one_period():
+    values = {"tclk": 250.5e-9, "off1d": 351.2e-9, "off2d": 451.0e-9, "r1": 352.6e-9, "r2": 452.9e-9}
+    clock = model.clock_parameters(values)
+    assert clock["t_sample_a"] == pytest.approx(0.7e-9)
+    assert clock["t_sample_b"] == pytest.approx(0.5e-9)
+    assert clock["t_gap"] == pytest.approx(2.1e-9)
+
+
+def test_loop_parameters_give_gain_and_time_constant():
+    f = np.logspace(4, 10, 121)
+    loop = 80 / (1 + 1j * f / 1.5e6)
+    ota = model.loop_parameters(f, loop, 0.4)
+    assert ota["a0"] == pytest.approx(200, rel=0.01)
+    assert ota["tau_ota"] == pytest.approx(1 / (2 * math.pi * 120e6), rel=0.02)
+    with pytest.raises(MeasureError):
+        model.loop_parameters(f[40:], loop[40:], 0.4)
+
+
+def test_capacitor_parameters_read_each_path(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    unit = "cap_cmim w=12.857u l=12.857u"
+    netlist.write_text(
+        ".subckt dsh inp inn xp xn vss\n"
+        f"x1 tap bap {unit}\nx2 tan ban {unit}\nx3 tbp bbp {unit}\nx4 tbp bbp {unit}\nx5 tbn bbn {unit}\n"
+        ".ends\n.subckt hpnet xp xn gp gn outp outn vss\n"
+        f"x1 gp xp {unit}\nx2 gn xn {unit}\nx3 gp outn {unit}\nx4 gn outp {unit}\n"
+        f"x5 d1pg d1po {unit}\nx6 d1ng d1no {unit}\nx7 d2pg d2po {unit}\nx8 d2pg d2po {unit}\nx9 d2ng d2no {unit}\n"
+        "cwgp gp vss 15f\ncwgn gn vss 15f\ncwxp xp vss 20f\ncwxn xn vss 20f\n.ends\n")
+    caps = model.capacitor_parameters(str(netlist))
+    one = measure.cmim_farad(12.857, 12.857)
+    assert caps["ch_a"] == pytest.approx(one)
+    assert caps["ch_b"] == pytest.approx(1.5 * one)
+    assert caps["cd2"] == pytest.approx(1.5 * caps["cd1"])
+    assert caps["cx"] == pytest.approx(20e-15) and caps["cg"] == pytest.approx(15e-15)
+    netlist.write_text(netlist.read_text().replace("x9 d2ng d2no", "x9 d2ng d2nx"))
+    with pytest.raises(MeasureError):
+        model.capacitor_parameters(str(netlist))
