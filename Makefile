@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep rtl layout gds layout_png crossings cpu
+.PHONY: test pytest signoff tone sweep rtl flow ctrl_netlist layout gds layout_png crossings cpu
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -28,6 +28,13 @@ rtl: build/rtl/ctrl.vvp
 build/rtl/ctrl.vvp: rtl/ctrl.sv benches/ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/ctrl.sv benches/ctrl_cosim.sv
+
+# ctrl through the stock OpenROAD flow in build/flow, and cells/ctrl.sp typed out from its routed netlist
+flow:
+	flow/run.sh
+
+ctrl_netlist: flow
+	python3 scripts/ctrl_netlist.py
 
 # dsh layout from its script: GDS, the project's rule figures, the extraction with its fingers
 # merged (the netlist that the benches simulate), its device counts and plate capacitances

@@ -120,6 +120,25 @@ The figures come from `signoff sim signoff/rxfe.toml clkgen ctrlclk --corner
 tt,ss_cold,ss_hot,ff_hot` (schematic clkgen and transistor ctrl, phases loaded by the dsh,
 hpnet and cmfb cells); the margins are the `ctrlclk` bench's.
 
+## Logic and its flow
+
+ctrl's transistor view comes from its RTL. The stock OpenROAD flow places and routes
+`rtl/ctrl.sv` on the kit's cells at the slow and fast corners with a 5 % derate (`make flow`),
+and `scripts/ctrl_netlist.py` types the routed netlist out as `cells/ctrl.sp`
+(`make ctrl_netlist`, `doc/notes/ctrl-flow.md`). The logic bench runs the Icarus tests of the
+RTL, for now the reset test `benches/ctrl_reset.sv`. The flow bench reads the flow's slacks
+and violations, and checks that `cells/ctrl.sp` still matches the routed netlist.
+
+| row | figure |
+|---|---|
+| logic_bench | 0 failures |
+| flow_setup | 43.94 ns |
+| flow_hold | 0.115 ns |
+| flow_routing | 0 violations |
+| ctrl_netlist | 0 differences |
+
+The figures come from `signoff sim signoff/rxfe.toml logic flow -j 1 --out build/sim_logic`.
+
 ## Layout
 
 dsh is drawn and extracted (`doc/notes/dsh-layout.md`), and every chain bench simulates its
