@@ -11,6 +11,7 @@ MINUTES = 5
 # Icarus tests: name and sources, each printing a last line "failures = N"
 TESTS = [
     ("ctrl_reset", ["rtl/ctrl.sv", "benches/ctrl_reset.sv"]),
+    ("ctrl_model", ["rtl/ctrl.sv", "model/rxfe_model.sv", "benches/ctrl_model_tb.sv"]),
 ]
 
 

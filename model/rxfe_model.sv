@@ -147,9 +147,13 @@ module rxfe_model (
     return sigma * draw / 1.0e6;
   endfunction
 
-  // Differential kT/C: both sides sample their own noise
+  // Differential kT/C as a voltage and as a charge: both sides sample their own noise
   function automatic real ktc(input real capacitance);
     return $sqrt(2.0 * BOLTZMANN * temperature / capacitance);
+  endfunction
+
+  function automatic real ktc_charge(input real capacitance);
+    return $sqrt(2.0 * BOLTZMANN * temperature * capacitance);
   endfunction
 
   // ONE CLOCK PERIOD
@@ -158,7 +162,7 @@ module rxfe_model (
   // -y/a0, and the output settles towards the new state for the rest of the period.
   always @(posedge clk) begin : period
     real edge_time, instant, ch, cd, cd_left, beta_sum;
-    real a11, a12, a21, a22, r1, r2, det, x_final, y_final, residue;
+    real a11, a12, a21, a22, r1, r2, det, x_final, y_final, residue, charge;
     logic select;
 
     edge_time = $realtime * 1e-9;
@@ -209,10 +213,14 @@ module rxfe_model (
       g = -y / a0;
 
       // KT/C NOISE
-      // X's switch opens with CH in series with CI; the CD just reset opens with kT/CD
-      x = x + gauss(ktc(ch * ci / (ch + ci)));
-      if (select) held_b = x;
-      else held_a = x;
+      // X's switch opens with CH in series with CI, so kT/C of the pair is a charge moved from CH
+      // onto CI; the OTA takes it through CF and CD at once. The CD just reset opens with kT/CD.
+      charge = gauss(ktc_charge(ch * ci / (ch + ci)));
+      if (select) held_b = x - charge / ch;
+      else held_a = x - charge / ch;
+      x = x + charge / ci;
+      y = y - charge / (cf + cd);
+      g = -y / a0;
       if (select) cd2_left = gauss(ktc(cd2));
       else cd1_left = gauss(ktc(cd1));
 

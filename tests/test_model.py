@@ -138,8 +138,10 @@ def test_ktc_noise_matches_the_charge_equations_with_the_same_sources(binary, tm
     for _ in range(count):
         held = rng.normal(0, math.sqrt(kt2 / CH))
         x_new = (CH * held + CI * x) / (CH + CI)
-        y = (CF * y + CI * (x_new - x) - CD * cd_left) / (CF + CD)
-        x = x_new + rng.normal(0, math.sqrt(kt2 / series))
+        y = (CF * y + CI * (x_new - x) + CD * cd_left) / (CF + CD)
+        charge = rng.normal(0, math.sqrt(kt2 * series))
+        x = x_new + charge / CI
+        y = y + charge / (CF + CD)
         cd_left = rng.normal(0, math.sqrt(kt2 / CD))
         out.append(y)
     expected = np.std(out[100:])
