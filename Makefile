@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep rtl flow ctrl_netlist layout gds layout_png crossings cpu
+.PHONY: test pytest signoff tone sweep rtl flow ctrl_netlist layout gds layout_png crossings cpu model seeds40 passband model-long
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -67,3 +67,24 @@ crossings: rtl layout
 # CPU time and Newton iterations a clock, transistor ctrl against the co-simulated one (doc/cpu.md)
 cpu: rtl layout
 	signoff sim benches/records.toml cpu --corner tt --out build/cpu
+
+# the model bench at one corner: block parameters, model against transistors (doc/model.md)
+model: rtl layout
+	signoff sim signoff/rxfe.toml model --corner $(CORNER) --out build/model_$(CORNER)
+
+# 40 seeds of the tone and psr benches at tt and ss_cold, outside CI (doc/seeds40.md)
+seeds40: rtl layout
+	signoff sim signoff/rxfe.toml tone psr --corner tt --samples 40 --out build/seeds40_tt
+	signoff sim signoff/rxfe.toml tone psr --corner ss_cold --samples 40 --out build/seeds40_ss_cold
+	python3 scripts/seeds40.py build/seeds40_tt/spec build/seeds40_ss_cold/spec doc/seeds40.csv doc/seeds40_table.md
+
+# transistor points of the passband at tt: the tone bench at other coherent bins
+PASSBAND := 78125,234375,2031250,3984375
+
+passband: rtl layout
+	signoff sim signoff/rxfe.toml tone --corner tt --samples 0 --at fin=$(PASSBAND) --out build/passband
+
+# long records on the model: a 4096-sample spectrum with the 40 seeds' mismatch, and the passband
+model-long: rtl
+	python3 scripts/model_long.py build/model_tt/spec/model/tt/model_agreement.params doc/seeds40.csv \
+	  "make model, make seeds40, make passband" doc/model_spectrum.png doc/model_passband.png doc/passband_points.csv

@@ -119,7 +119,8 @@ def meas_values(log, names):
 def clock_parameters(values):
     """Sampling instants and phase start after the rising clk edge, from the clkgen deck's crossings."""
     def after_edge(name):
-        return (values[name] - values["tclk"]) % PERIOD
+        # to 0.1 ps, below which the crossings carry only rounding
+        return round((values[name] - values["tclk"]) % PERIOD, 13)
 
     return {"t_sample_a": after_edge("off1d"), "t_sample_b": after_edge("off2d"),
             "t_gap": min(after_edge("r1"), after_edge("r2"))}

@@ -83,14 +83,15 @@ First review
      - minor
      - A held reset or stopped clock freezes damping and CMFB refresh.
      - ph has no clear and keeps toggling under reset (``cells/ctrl.sp``).
-     - ``startup`` bench drives rst_n. The RTL reset test is not yet built (stage 3).
+     - ``startup`` bench drives rst_n; the reset test ``benches/ctrl_reset.sv`` asserts reset
+       again mid-run and fails if ph stops toggling or turns unknown under it.
    * - DR9
      - minor
      - rst_n released asynchronously into the divider can leave ph metastable.
      - Reset asserted at once and released through two flops; the cycle after release
        loads ph.
-     - Transistor ``ctrl`` in every chain bench. The Icarus reset test beside a clk edge is
-       not yet built (stage 3).
+     - ``benches/ctrl_reset.sv`` releases rst_n 10 to 30 ps before and after falling clk
+       edges and fails on any unknown ph after the load; the ``logic_bench`` row holds it.
    * - DR10
      - minor
      - The divider's rise and fall clk-to-Q differ by 30 to 50 ps and would reach the
@@ -111,8 +112,9 @@ First review
    * - DR13
      - minor
      - A CH_A/CH_B mismatch acts like a delay, not a gain error.
-     - The model carries each CH.
-     - Not yet built: the real-number model is stage 3.
+     - The model carries each CH (``model/rxfe_model.sv``, ``doc/model.md``).
+     - ``tests/test_model.py``: 1 % more CH in either path gives the image of the charge
+       equations; the ``model`` bench reads each path's CH from the netlist.
    * - DR14
      - minor
      - The power window overlapped the input common mode's recovery.
@@ -145,9 +147,9 @@ Second review
        would pass the reset test and stop the phases under reset.
      - ph has no clear. It is loaded with 1 in the cycle after the synchronised release and
        toggles otherwise (``cells/ctrl.sp``).
-     - Transistor ``ctrl`` in the chain benches. The RTL reset test (ph checked from the
-       first load, reset asserted again with known continuous toggling) comes with
-       ``rtl/ctrl.sv`` in stage 3 and is listed in ``signoff/pending``.
+     - The reset test (ph checked from the first load, reset asserted again with ph known
+       and toggling throughout) in the ``logic_bench`` row. It catches the asynchronous clear
+       on ph, planted as ``tests/faults/ctrl_ph_async_clear.patch``.
 
 Review of the first chain
 -------------------------
@@ -186,8 +188,8 @@ The fixes below were then corrected by a review of the revised plan (next sectio
        input NMOS's charge (``doc/notes/dsh-x-switch.md``).
      - The tone bench prints ``fs2_dbc``; the project row ``sfdr_mismatch`` holds
        ``tone.sfdr_db`` at 60 dB or more with the spur's four seeds at every corner.
-       ``signoff/dsh.toml`` holds the A/B sampled offset (``ab_offset``). The 40-seed run
-       comes with the model.
+       ``signoff/dsh.toml`` holds the A/B sampled offset (``ab_offset``). The 40-seed
+       distribution is in ``doc/seeds40.md``.
    * - CR3
      - serious
      - Block benches that did not load their block as the chain does: clkgen with too
@@ -270,8 +272,10 @@ Review of the revision
      - Making both X and return switches small enough for 66 dBc would have missed the
        35 ns settling.
      - Only the X switch is small, and it opens first (CR2).
-     - ``settle`` bench, tone ``fs2_dbc`` and the ``sfdr_mismatch`` row. The 40-seed
-       distribution before and after comes with the model.
+     - ``settle`` bench, tone ``fs2_dbc`` and the ``sfdr_mismatch`` row; the 40-seed
+       distribution after the change in ``doc/seeds40.md`` (the one before it was not run).
+       The model carries each path's sampling instant and offset from the clkgen and dsh
+       offset decks (``doc/model.md``).
    * - RV3
      - A co-simulated divider's bridge delays would move clkgen's select out of the gap.
      - ph toggles on the falling edge of clk, and clkgen latches it only while both
@@ -281,7 +285,9 @@ Review of the revision
      - ``ctrlclk`` bench (transistor ctrl and clkgen with the chain's phase loads, rst_n
        released beside a clk edge) with the rows ``select_margin_ph``,
        ``select_margin_latch``, ``path_a_first``, ``ph_load_checked`` and
-       ``reset_misses``; every chain bench prints both select margins.
+       ``reset_misses``; every chain bench prints both select margins. The model latches
+       ph at each rising clk edge as clkgen does, and the logic bench drives it from
+       ``rtl/ctrl.sv``.
    * - RV4
      - Chain transients started from typical levels, so at ff_hot the loop and noise
        benches missed their own 5 mV comparison.

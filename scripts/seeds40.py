@@ -37,12 +37,14 @@ def read_figures(path):
     return figures
 
 
-def collect(spec_folder, bench, corner, samples=SAMPLES):
-    """Figures of each sample, and the samples that left no figures."""
+def collect(spec_folders, bench, corner, samples=SAMPLES):
+    """Figures of each sample, from the first of the run folders that holds it, and the samples
+    that left no figures."""
     found, missing = {}, []
     for sample in range(1, samples + 1):
-        path = os.path.join(spec_folder, bench, f"{corner}_sample_{sample}", "post.log")
-        figures = read_figures(path) if os.path.isfile(path) else {}
+        paths = [os.path.join(folder, bench, f"{corner}_sample_{sample}", "post.log") for folder in spec_folders]
+        paths = [path for path in paths if os.path.isfile(path)]
+        figures = read_figures(paths[0]) if paths else {}
         if figures:
             found[sample] = figures
         else:
@@ -68,7 +70,7 @@ def equivalent_rms(levels_dbc, reference_dbc, reference_size):
     return float(math.sqrt(np.mean(sizes ** 2)))
 
 
-def main(spec_folder, csv_path, table_path):
+def main(spec_folders, csv_path, table_path):
     rows = []
     table = ["| corner | figure | runs | mean | sigma | worst (seed) | bound | below |",
              "|---|---|---|---|---|---|---|---|"]
@@ -77,7 +79,7 @@ def main(spec_folder, csv_path, table_path):
         handle.write("corner,bench,sample,figure,value\n")
         for corner in CORNERS:
             for bench in ("tone", "psr"):
-                found, missing = collect(spec_folder, bench, corner)
+                found, missing = collect(spec_folders, bench, corner)
                 for sample, figures in sorted(found.items()):
                     for name in ("gain_db", "spur_dbc", "sfdr_db", "fs2_dbc", "rejection_db"):
                         if name in figures:
@@ -103,9 +105,9 @@ def main(spec_folder, csv_path, table_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: seeds40.py SPEC_FOLDER CSV TABLE")
+    if len(sys.argv) < 4:
+        sys.exit("usage: seeds40.py SPEC_FOLDER [SPEC_FOLDER ...] CSV TABLE")
     try:
-        main(*sys.argv[1:])
+        main(sys.argv[1:-2], *sys.argv[-2:])
     except MeasureError as error:
         sys.exit(f"seeds40: {error}")

@@ -52,9 +52,15 @@ def test_collect_lists_the_samples_without_figures(tmp_path):
         folder = tmp_path / "tone" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(text)
-    found, missing = seeds40.collect(str(tmp_path), "tone", "tt", samples=3)
+    found, missing = seeds40.collect([str(tmp_path)], "tone", "tt", samples=3)
     assert list(found) == [1]
     assert missing == [2, 3]
+    other = tmp_path / "other"
+    (other / "tone" / "tt_sample_2").mkdir(parents=True)
+    (other / "tone" / "tt_sample_2" / "post.log").write_text("spur_dbc = 70\n")
+    found, missing = seeds40.collect([str(tmp_path), str(other)], "tone", "tt", samples=3)
+    assert found[2] == {"spur_dbc": 70.0}
+    assert missing == [3]
 
 
 def test_tone_bin_of_coherent_frequencies():
