@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep rtl layout gds layout_png crossings cpu
+.PHONY: test pytest signoff tone sweep track rtl layout gds layout_png crossings cpu
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -21,6 +21,12 @@ tone:
 sweep:
 	signoff sim signoff/rxfe.toml switch_sweep --corner ss_cold
 	python3 scripts/plot_sweep.py build/signoff/rxfe.sim.switch_sweep/spec/switch_sweep/ss_cold/switch_sweep.dat doc/switch_sweep.png
+
+# track response of dsh's input path at ss_cold from held samples, with its plot
+track:
+	signoff sim signoff/rxfe.toml track --corner ss_cold -j 1 --out build/sim_track
+	python3 scripts/plot_track.py build/sim_track/spec/track/ss_cold/track_response.dat doc/track_bandwidth.png \
+		"ss_cold, extracted dsh, signoff sim track"
 
 # ctrl's RTL for the co-simulated chain benches
 rtl: build/rtl/ctrl.vvp

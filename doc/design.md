@@ -66,6 +66,42 @@ NMOS dummy on each top plate, gated by the complement of the track phase, takes 
 charge that the input NMOS leaves there (`doc/notes/dsh-x-switch.md`). The CD switches open
 on the advanced phases too, virtual-ground side first.
 
+## Track bandwidth
+
+The `track` bench measures the input path's response from the values held on CH. It drives
+the extracted dsh through 50 ohm a side with 0.1 Vpp differential tones from 24 to 606 MHz,
+one tone for each six clocks, with the phases from clkgen. The held value is the differential
+voltage across CH where p1d or p2d falls through the bottom-plate switch's turn-off level
+(`doc/notes/track-read-instant.md`). A least-squares sine fit over each tone's six held values
+gives one point of the response, and tau1, tau2 and a delay t0 of
+
+    H = sinc(w tau2)/(sinc(w tau2) + j w tau1),  sinc(w tau2) = sin(w tau2/2)/(w tau2/2)
+
+are fitted to the six points ("Finite Aperture Time Effects in Sampling Circuit", section 2).
+The bench also gives Rs + R_TG + R_bottom from a second dsh held in its track state at
+0.2 V, and CH from the drawn cap_cmim at the corner's capacitance.
+
+| figure | tt | ss_cold |
+|---|---|---|
+| tau1 (ns), row at most 0.5 at ss_cold | 0.325 | 0.411 |
+| tau2 (ns) | 0.154 | 0.183 |
+| aperture from the gate's fall (ns) | 0.161 | 0.159 |
+| -3 dB bandwidth (MHz) | 485 | 384 |
+| fit residual, rms (%) | 0.022 | 0.034 |
+| Rs + R_TG + R_bottom (ohm) | 73.6 | 86.5 |
+| CH (pF) | 4.00 | 4.40 |
+| (Rs + R_TG + R_bottom) CH (ns) | 0.295 | 0.381 |
+
+![track response](track_bandwidth.png)
+
+The figures come from `signoff sim signoff/rxfe.toml track --corner tt` and `--corner
+ss_cold` (extracted dsh, schematic clkgen); `make track` redraws the plot at ss_cold. The
+fitted tau1 lies 8 to 10 % above the DC product because the path's resistance also charges
+the plates' parasitics. With the capacitance across CH's plates at rest (4.36 pF at tt and
+4.70 pF at ss_cold) the product is 0.321 and 0.407 ns. tau2 agrees with the paper's effective
+aperture (its section 3 and Appendix II), which we take as the time p1d would need at its
+10 to 90 % slope to fall from its high level to the turn-off level.
+
 ## Amplifier
 
 The OTA is a PMOS-input folded amplifier with no PMOS cascodes: each output is a PMOS source
