@@ -10,6 +10,7 @@ from measure import (MeasureError, compare_held, double_injection, phase_margin,
                      read_complex, run_dir, sample, sample_times, subckt_capacitors, tone_figures)
 from ngrun import ROOT, run, run_settled_then_held
 from dsh_offset import COLUMNS, ab_offset
+from track import REST_FREQUENCY, rest_path
 
 FIRST_EDGE = 50.5e-9  # rig.inc and model_tb.sv: first rising clk edge
 PERIOD = 1e-7
@@ -126,6 +127,21 @@ def clock_parameters(values):
             "t_gap": min(after_edge("r1"), after_edge("r2"))}
 
 
+# SWITCHES
+
+def switch_parameters(folder, parameters):
+    """Each path's track time constant, (Rs + R_TG + R_bottom) CH at the input common mode, and
+    the corner's cap_cmim scale, which the capacitors from the netlist take on."""
+    frequency, columns = read_complex(os.path.join(folder, "model_switch.dat"), ["a", "b", "reference"])
+    if not math.isclose(frequency[0], REST_FREQUENCY, rel_tol=1e-6):
+        raise MeasureError(f"model_switch.dat starts at {frequency[0]:.4g} Hz, expected {REST_FREQUENCY:.0f} Hz")
+    resistance_a, scale, _ = rest_path(columns["a"][0], columns["reference"][0])
+    resistance_b, _, _ = rest_path(columns["b"][0], columns["reference"][0])
+    scaled = {name: parameters[name] * scale for name in ("ch_a", "ch_b", "ci", "cf", "cd1", "cd2")}
+    scaled.update({"tau_a": resistance_a * scaled["ch_a"], "tau_b": resistance_b * scaled["ch_b"]})
+    return scaled, scale
+
+
 # MODEL RUN
 
 def write_parameters(path, parameters):
@@ -172,6 +188,9 @@ def main():
 
     # BLOCK RUNS
     parameters = capacitor_parameters(netlist)
+    run("model_switch.cir", "model_switch.sp", folder)
+    switches, cap_scale = switch_parameters(folder, parameters)
+    parameters.update(switches)
     settled = run_settled_then_held("loop_held.cir", "loop_held.sp", folder)
     worst, _ = compare_held(folder, "held_op.dat", "settled.dat")
     if worst > 5.0:
@@ -188,7 +207,7 @@ def main():
     columns = read_columns(os.path.join(folder, "dsh_offset.dat"), COLUMNS)
     offset = ab_offset(columns["xp"][0], columns["xp"][1] - columns["xn"][1], columns["p1d"][1], columns["p2d"][1])
 
-    parameters.update({"a0": ota["a0"], "tau_ota": ota["tau_ota"], "tau_a": 0.0, "tau_b": 0.0,
+    parameters.update({"a0": ota["a0"], "tau_ota": ota["tau_ota"],
                        "offset_a": offset / 2, "offset_b": -offset / 2, "temperature": temperature,
                        "vcmo": vcmo, "noise": 1.0, "seed": seed})
     parameters.update(clock)
@@ -214,6 +233,9 @@ def main():
         "chain_gain_db": transistors["gain_db"],
         "spur_dbc": tone["spur_dbc"],
         "sfdr_db": tone["sfdr_db"],
+        "cap_scale": cap_scale,
+        "tau_a_ns": parameters["tau_a"] * 1e9,
+        "tau_b_ns": parameters["tau_b"] * 1e9,
         "ch_a_pf": parameters["ch_a"] * 1e12,
         "ch_b_pf": parameters["ch_b"] * 1e12,
         "ci_pf": parameters["ci"] * 1e12,

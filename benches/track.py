@@ -59,28 +59,35 @@ def segment_response(t, source, samples, number):
     return held_ratio(np.array(instants), np.array(values), frequency, reference)
 
 
+def rest_path(z, reference):
+    """Path resistance, the corner's cap_cmim scale against the drawn size, and the capacitance
+    across CH, from the impedances across CH at rest and across the reference cap_cmim at
+    REST_FREQUENCY. 1/Z = 1/R + j w C across CH."""
+    omega = 2 * math.pi * REST_FREQUENCY
+    admittance = 1 / z
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise MeasureError(f"admittance {admittance:.4g} S across CH is not a resistance beside a capacitance")
+    scale = (1 / reference).imag / omega / cmim_farad(REFERENCE_UM, REFERENCE_UM)
+    if not 0.8 < scale < 1.2:
+        raise MeasureError(f"reference cap_cmim reads {scale:.3f} of its drawn value")
+    return 1 / admittance.real, scale, admittance.imag / omega
+
+
 def rest_time_constant(folder):
     """Rs + R_TG + R_bottom of the path at rest, CH, and the capacitance across CH's plates.
 
-    1/Z = 1/R + j w C across CH. CH is the drawn cap_cmim between tap and bap in the simulated
-    netlist, scaled by the corner's capacitance of the reference cap_cmim against its own drawn
-    size. C also holds the plates' parasitics as the path's resistance sees them.
+    CH is the drawn cap_cmim between tap and bap in the simulated netlist, scaled by the
+    corner's capacitance of the reference cap_cmim against its own drawn size. The capacitance
+    across also holds the plates' parasitics as the path's resistance sees them.
     """
     frequency, columns = read_complex(os.path.join(folder, "track_rest.dat"), ["z", "reference"])
     if not math.isclose(frequency[0], REST_FREQUENCY, rel_tol=1e-6):
         raise MeasureError(f"track_rest.dat starts at {frequency[0]:.4g} Hz, expected {REST_FREQUENCY:.0f} Hz")
-    omega = 2 * math.pi * REST_FREQUENCY
-    admittance = 1 / columns["z"][0]
-    if admittance.real <= 0 or admittance.imag <= 0:
-        raise MeasureError(f"admittance {admittance:.4g} S across CH is not a resistance beside a capacitance")
-    reference = (1 / columns["reference"][0]).imag / omega
-    scale = reference / cmim_farad(REFERENCE_UM, REFERENCE_UM)
-    if not 0.8 < scale < 1.2:
-        raise MeasureError(f"reference cap_cmim reads {scale:.3f} of its drawn value")
+    resistance, scale, across = rest_path(columns["z"][0], columns["reference"][0])
     drawn = subckt_capacitors(os.path.join(folder, "cells.spice"), "dsh").get(("bap", "tap"))
     if drawn is None:
         raise MeasureError("cells.spice: no cap_cmim between tap and bap in dsh")
-    return 1 / admittance.real, scale * drawn, admittance.imag / omega
+    return resistance, scale * drawn, across
 
 
 def main():
@@ -119,6 +126,7 @@ def main():
         "bandwidth_mhz": bandwidth(fit["tau1"], fit["tau2"]) / 1e6,
         "fit_residual_pct": fit["misfit"] * 100,
         "rc_ns": resistance * capacitance * 1e9,
+        "rc_error_pct": 100 * (resistance * capacitance - fit["tau1"]) / fit["tau1"],
         "r_path_ohm": resistance,
         "r_switches_ohm": resistance - RS,
         "ch_pf": capacitance * 1e12,

@@ -215,3 +215,17 @@ def test_capacitor_parameters_read_each_path(tmp_path):
     netlist.write_text(netlist.read_text().replace("x9 d2ng d2no", "x9 d2ng d2nx"))
     with pytest.raises(MeasureError):
         model.capacitor_parameters(str(netlist))
+
+
+def test_rest_path_gives_resistance_scale_and_capacitance():
+    import track
+    omega = 2 * math.pi * track.REST_FREQUENCY
+    reference = 1 / (1j * omega * 1.1 * measure.cmim_farad(track.REFERENCE_UM, track.REFERENCE_UM))
+    resistance, scale, across = track.rest_path(1 / (1 / 80.0 + 1j * omega * 4.4e-12), reference)
+    assert resistance == pytest.approx(80.0)
+    assert scale == pytest.approx(1.1)
+    assert across == pytest.approx(4.4e-12)
+    with pytest.raises(MeasureError):
+        track.rest_path(1 / (-1 / 80.0 + 1j * omega * 4.4e-12), reference)
+    with pytest.raises(MeasureError):
+        track.rest_path(1 / (1 / 80.0 + 1j * omega * 4.4e-12), reference / 2)
