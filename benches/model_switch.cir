@@ -1,13 +1,16 @@
 vdd vdd 0 {vdd}
 
 * PATHS AT REST
-* one dsh held with path A tracking and one with path B tracking, inputs and vcms at 0.2 V through
-* the bench's 50 ohm. An AC current across CH sees CH beside Rs + R_TG + R_bottom.
+* one dsh held with path A tracking and one with path B tracking, inputs and vcms at 0.2 V, each
+* dsh through its own 50 ohm so that one probe's current does not reach the other. An AC current
+* across CH sees CH beside Rs + R_TG + R_bottom.
 vrest rest 0 0.2
-rrestp rest restp 50
-rrestn rest restn 50
-xa restp restn rest rest rest vdd 0 vdd 0 0 vdd 0 vdd vdd 0 dsh
-xb restp restn rest rest rest 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 dsh
+rrestap rest restap 50
+rrestan rest restan 50
+rrestbp rest restbp 50
+rrestbn rest restbn 50
+xa restap restan rest rest rest vdd 0 vdd 0 0 vdd 0 vdd vdd 0 dsh
+xb restbp restbn rest rest rest 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 dsh
 iprobea xa.bap xa.tap dc 0 ac 1
 iprobeb xb.bbp xb.tbp dc 0 ac 1
 

@@ -19,7 +19,7 @@ def step(folder, picture, run_name):
     columns = measure.read_columns(os.path.join(folder, "step.dat"), ["outp", "outn"])
     t, outp = columns["outp"]
     difference = outp - columns["outn"][1]
-    times = measure.sample_times(FIRST_EDGE + 20e-7, 60)
+    times = measure.sample_times(FIRST_EDGE + 20e-7, 51)
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     shown = (t > 2e-6) & (t < times[-1])
     axis.plot(t[shown] * 1e6, difference[shown] * 1e3, linewidth=0.7, label="output, continuous")
