@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff tone sweep track rtl flow ctrl_netlist layout gds layout_png crossings cpu model seeds40 passband model-long
+.PHONY: test pytest signoff tone sweep track rtl flow ctrl_netlist layout gds layout_png crossings cpu model seeds40 passband model-long datasheet
 
 # unit tests of the measurement code, then the sign-off of every configuration
 test: pytest signoff
@@ -85,12 +85,22 @@ seeds40: rtl layout
 	python3 scripts/seeds40.py build/seeds40_tt/spec build/seeds40_ss_cold/spec doc/seeds40.csv doc/seeds40_table.md
 
 # transistor points of the passband at tt: the tone bench at other coherent bins
-PASSBAND := 78125,234375,2031250,3984375
+PASSBAND := 78125,234375,1015625,2031250,3984375
 
 passband: rtl layout
 	signoff sim signoff/rxfe.toml tone --corner tt --samples 0 --at fin=$(PASSBAND) --out build/passband
+	python3 scripts/plot_datasheet.py points build/passband/spec/tone doc/passband_points.csv "make passband"
 
 # long records on the model: a 4096-sample spectrum with the 40 seeds' mismatch, and the passband
+MODEL_RUN ?= build/model_tt/spec/model/tt
+
 model-long: rtl
-	python3 scripts/model_long.py build/model_tt/spec/model/tt/model_agreement.params doc/seeds40.csv \
-	  "make model, make seeds40, make passband" doc/model_spectrum.png doc/model_passband.png doc/passband_points.csv
+	python3 scripts/model_long.py $(MODEL_RUN)/model_agreement.params doc/seeds40.csv \
+	  "make model-long" doc/model_spectrum.png doc/model_passband.png doc/passband_points.csv
+
+# block benches at tt for the datasheet's power by block and step response, and its plots
+datasheet: rtl layout
+	signoff sim signoff/rxfe.toml bias clkgen power step --corner tt --samples 0 --out build/datasheet_tt
+	python3 scripts/plot_datasheet.py step build/datasheet_tt/spec/step/tt doc/step_response.png "make datasheet"
+	python3 scripts/plot_datasheet.py spectrum build/passband/spec/tone/tt_fin_1015625.0 doc/tone_spectrum.png "make passband"
+	python3 scripts/plot_datasheet.py seeds doc/seeds40.csv doc/seeds40.png "make seeds40"

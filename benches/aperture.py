@@ -34,16 +34,22 @@ def delayed_transfer(frequency, tau1, tau2, delay):
 
 # HELD SAMPLES
 
+def _checked_pair(first, second, second_type, first_name, second_name, minimum, use):
+    """Two one-dimensional arrays of one length, at least minimum long and finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=second_type)
+    if first.shape != second.shape or first.ndim != 1:
+        raise MeasureError(f"{first.shape} {first_name} against {second.shape} {second_name}")
+    if len(first) < minimum:
+        raise MeasureError(f"{len(first)} {first_name}, {use} needs {minimum}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{first_name} or {second_name} that are not finite")
+    return first, second
+
+
 def sine_fit(times, values, frequency):
     """Least-squares fit values = Re(X exp(j 2 pi f t)) + offset, as (X, offset, rms residual)."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.shape != values.shape or times.ndim != 1:
-        raise MeasureError(f"{times.shape} sample times against {values.shape} values")
-    if len(times) < MIN_SAMPLES:
-        raise MeasureError(f"{len(times)} samples, a sine fit needs {MIN_SAMPLES}")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasureError("sample times or values that are not finite")
+    times, values = _checked_pair(times, values, float, "sample times", "values", MIN_SAMPLES, "a sine fit")
     if not (math.isfinite(frequency) and frequency > 0):
         raise MeasureError(f"frequency {frequency} is not positive")
 
@@ -84,14 +90,8 @@ def sine_phasor(amplitude, phase):
 # TRACK FIT
 
 def _checked_response(frequency, response):
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.shape != response.shape or frequency.ndim != 1:
-        raise MeasureError(f"{frequency.shape} frequencies against {response.shape} responses")
-    if len(frequency) < MIN_FREQUENCIES:
-        raise MeasureError(f"{len(frequency)} frequencies, the track fit needs {MIN_FREQUENCIES}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise MeasureError("frequencies or responses that are not finite")
+    frequency, response = _checked_pair(frequency, response, complex, "frequencies", "responses", MIN_FREQUENCIES,
+                                        "the track fit")
     if np.any(frequency <= 0):
         raise MeasureError("frequencies must be positive")
     if len(np.unique(frequency)) != len(frequency):

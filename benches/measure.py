@@ -276,13 +276,13 @@ def _number(text):
     return float(text)
 
 
-def subckt_capacitors(netlist, subckt):
-    """{(node, node): farad} of the cap_cmim instances in one subcircuit."""
+def subckt_lines(netlist, subckt):
+    """The word lists of the element lines inside one subcircuit."""
     if not os.path.isfile(netlist):
         raise MeasureError(f"{netlist}: no such file")
     inside = False
     found = False
-    caps = {}
+    lines = []
     with open(netlist) as handle:
         for line in handle:
             words = line.split()
@@ -291,20 +291,27 @@ def subckt_capacitors(netlist, subckt):
             head = words[0].lower()
             if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
                 inside = found = True
-                continue
-            if inside and head.startswith(".ends"):
+            elif inside and head.startswith(".ends"):
                 inside = False
-                continue
-            if inside and head.startswith("x") and "cap_cmim" in [w.lower() for w in words]:
-                params = dict(w.lower().split("=", 1) for w in words if "=" in w)
-                try:
-                    farad = cmim_farad(_number(params["w"]) * 1e6, _number(params["l"]) * 1e6)
-                except (KeyError, ValueError):
-                    raise MeasureError(f"{netlist}: cap_cmim without a usable w and l: {line.strip()}")
-                key = tuple(sorted(words[1:3]))
-                caps[key] = caps.get(key, 0.0) + farad
+            elif inside:
+                lines.append(words)
     if not found:
         raise MeasureError(f"{netlist}: no subcircuit {subckt}")
+    return lines
+
+
+def subckt_capacitors(netlist, subckt):
+    """{(node, node): farad} of the cap_cmim instances in one subcircuit."""
+    caps = {}
+    for words in subckt_lines(netlist, subckt):
+        if words[0].lower().startswith("x") and "cap_cmim" in [w.lower() for w in words]:
+            params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+            try:
+                farad = cmim_farad(_number(params["w"]) * 1e6, _number(params["l"]) * 1e6)
+            except (KeyError, ValueError):
+                raise MeasureError(f"{netlist}: cap_cmim without a usable w and l: {' '.join(words)}")
+            key = tuple(sorted(words[1:3]))
+            caps[key] = caps.get(key, 0.0) + farad
     return caps
 
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure import (MeasureError, compare_held, double_injection, phase_margin, print_figures, read_columns,
-                     read_complex, run_dir, sample, sample_times, subckt_capacitors, tone_figures)
+                     read_complex, run_dir, sample, sample_times, subckt_capacitors, subckt_lines, tone_figures)
 from ngrun import ROOT, run, run_settled_then_held
 from dsh_offset import COLUMNS, ab_offset
 from track import REST_FREQUENCY, rest_path
@@ -24,24 +24,14 @@ MODEL_SOURCES = ["model/rxfe_model.sv", "benches/model_tb.sv", "rtl/ctrl.sv"]
 def wire_capacitors(netlist, subckt):
     """{(node, node): farad} of the plain C elements (wire estimates) in one subcircuit."""
     caps = {}
-    inside = False
-    with open(netlist) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                inside = len(words) > 1 and words[1].lower() == subckt
-            elif head.startswith(".ends"):
-                inside = False
-            elif inside and head.startswith("c") and len(words) >= 4:
-                match = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3].lower())
-                if not match:
-                    raise MeasureError(f"{netlist}: unreadable capacitor {line.strip()}")
-                farad = float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match.group(2)]
-                key = tuple(sorted(words[1:3]))
-                caps[key] = caps.get(key, 0.0) + farad
+    for words in subckt_lines(netlist, subckt):
+        if words[0].lower().startswith("c") and len(words) >= 4:
+            match = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3].lower())
+            if not match:
+                raise MeasureError(f"{netlist}: unreadable capacitor {' '.join(words)}")
+            farad = float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match.group(2)]
+            key = tuple(sorted(words[1:3]))
+            caps[key] = caps.get(key, 0.0) + farad
     return caps
 
 

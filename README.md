@@ -8,12 +8,14 @@ has released, so both static through-paths have zero gain and the high-pass sees
 staircase. The figure that matters most is the spur at fs/2 - fin, which only the mismatch
 between the even and odd paths can make.
 
-Every block is a SPICE subcircuit written by hand on the kit's sg13_lv MOS devices, cap_cmim
-capacitors and rppd resistors, except the regular unit-capacitor arrays of dsh and hpnet,
-which `scripts/units.py` types out. The phase divider is made of the kit's standard cells,
-and `rtl/ctrl.sv` is the same function in SystemVerilog, which the long chain benches
-co-simulate. dsh is drawn by one Magic script (`layout/dsh.tcl`), and the chain benches
-simulate its extraction.
+Every analog block is a SPICE subcircuit written by hand on the kit's sg13_lv MOS devices,
+cap_cmim capacitors and rppd resistors, except the regular unit-capacitor arrays of dsh and
+hpnet, which `scripts/units.py` types out. The phase divider is `rtl/ctrl.sv`, placed and
+routed on the kit's standard cells by the stock OpenROAD flow, and `scripts/ctrl_netlist.py`
+types the routed netlist out as `cells/ctrl.sp`; the long chain benches co-simulate the RTL.
+dsh is drawn by one Magic script (`layout/dsh.tcl`), and the chain benches simulate its
+extraction. `model/rxfe_model.sv` is the real-number model for top-level simulations
+(`doc/model.md`), and `doc/datasheet.md` holds every figure with its view and run.
 
 ```
           +--------------------- dsh ---------------------+     +------------ hpnet + ota + cmfb ------------+

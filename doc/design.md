@@ -162,7 +162,8 @@ ctrl's transistor view comes from its RTL. The stock OpenROAD flow places and ro
 `rtl/ctrl.sv` on the kit's cells at the slow and fast corners with a 5 % derate (`make flow`),
 and `scripts/ctrl_netlist.py` types the routed netlist out as `cells/ctrl.sp`
 (`make ctrl_netlist`, `doc/notes/ctrl-flow.md`). The logic bench runs the Icarus tests of the
-RTL, for now the reset test `benches/ctrl_reset.sv`. The flow bench reads the flow's slacks
+RTL: the reset test `benches/ctrl_reset.sv`, and `benches/ctrl_model_tb.sv`, which drives the
+real-number model from ctrl and checks the phases, a step's decay and the tone's gain. The flow bench reads the flow's slacks
 and violations, and checks that `cells/ctrl.sp` still matches the routed netlist.
 
 | row | figure |
@@ -174,6 +175,13 @@ and violations, and checks that `cells/ctrl.sp` still matches the routed netlist
 | ctrl_netlist | 0 differences |
 
 The figures come from `signoff sim signoff/rxfe.toml logic flow -j 1 --out build/sim_logic`.
+
+## Model
+
+`model/rxfe_model.sv` is the real-number model of the two paths, the charge sharing and the
+high-pass, with the OTA's finite gain and settling and kT/C noise. The model bench takes its
+parameters from the netlist and from block runs at each corner and compares it with the
+chain at 1.000 MHz (`doc/model.md`).
 
 ## Layout
 

@@ -1,23 +1,28 @@
 # ctrl on the falling edge, and its co-simulation
 
-ctrl divides clk by two into ph with kit standard cells. Every flop is clocked through one
-inverter, so ph toggles on the falling edge of clk, half a period before clkgen latches it in
-the gap after the next rising edge. rst_n clears the synchroniser at once and is released
-through two flops. ph has no clear, so it keeps toggling under reset, and the first falling
-edge after the synchronised release loads it with 1, which makes path A the next to track.
-`rtl/ctrl.sv` is the same function.
+ctrl divides clk by two into ph on the falling edge of clk, half a period before clkgen
+latches it in the gap after the next rising edge. rst_n clears the synchroniser at once and is
+released through two flops. ph has no clear, so it keeps toggling under reset, and the first
+falling edge after the synchronised release loads it with 1, which makes path A the next to
+track. `rtl/ctrl.sv` holds the function, and its transistor view `cells/ctrl.sp` is the
+routed netlist of the stock flow on the kit's cells (`doc/notes/ctrl-flow.md`): a two-level
+clock tree of sg13g2_buf_2, an sg13g2_inv_1 in front of each flop's clock, and ph driven by
+an sg13g2_buf_1.
 
 | net | meaning |
 |---|---|
 | sync1, run | synchroniser, with run the synchronised release |
 | ran | run one clock later, so that load is run and not ran |
-| ph_q | divider flop, buffered by sg13g2_buf_2 into ph |
+| net3 | divider flop's output, buffered into ph (ph_q in the hand-written netlist that came first) |
 
 ## Results
 
 `signoff sim signoff/rxfe.toml ctrlclk --corner CORNER` (ctrl and clkgen on transistors with
 the dsh, hpnet and cmfb cells as loads, schematic), and the crossings with `--at` as for the
-clkgen bench. rst_n is released twice, about 19 ps after a falling clock edge, and ph toggled
+clkgen bench. The table is from the hand-written ctrl. With the routed netlist, the four
+corners gave the same path_a_first, load_checked and reset_misses and select margins within
+0.08 ns (`signoff sim signoff/rxfe.toml ctrlclk startup --corner tt,ss_cold,ss_hot,ff_hot`);
+the crossings were not run again. rst_n is released twice, about 19 ps after a falling clock edge, and ph toggled
 after every falling edge under reset (7 edges, none missed) at every case.
 
 | case | path A first | load checked | select margin, ph (ns) | select margin, latch (ns) | non-overlap (ns) |
