@@ -108,12 +108,12 @@ def meas_values(log, names):
 
 
 def clock_parameters(values):
-    """Sampling instants and phase start after the rising clk edge, from the clkgen deck's crossings."""
+    """Sampling instants and phase start after the rising clk edge, from the clkgen deck's crossings.
+    Path B's instant is path A's less the deck's own skew, which it takes at full precision."""
     def after_edge(name):
-        # to 0.1 ps, below which the crossings carry only rounding
-        return round((values[name] - values["tclk"]) % PERIOD, 13)
+        return (values[name] - values["tclk"]) % PERIOD
 
-    return {"t_sample_a": after_edge("off1d"), "t_sample_b": after_edge("off2d"),
+    return {"t_sample_a": after_edge("off1d"), "t_sample_b": after_edge("off1d") - values["skew_ps"] * 1e-12,
             "t_gap": min(after_edge("r1"), after_edge("r2"))}
 
 
@@ -191,7 +191,7 @@ def main():
     ota = loop_parameters(*phase_loop(folder), beta)
 
     clock_log = run("clkgen.sp", "clkgen.sp", folder)
-    clock = clock_parameters(meas_values(clock_log, ["tclk", "off1d", "off2d", "r1", "r2"]))
+    clock = clock_parameters(meas_values(clock_log, ["tclk", "off1d", "skew_ps", "r1", "r2"]))
 
     run("dsh_offset.sp", "dsh_offset.sp", folder)
     columns = read_columns(os.path.join(folder, "dsh_offset.dat"), COLUMNS)

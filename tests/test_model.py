@@ -179,7 +179,7 @@ def test_meas_values_reads_ngspice_lines(tmp_path):
 
 
 def test_clock_parameters_fold_into_one_period():
-    values = {"tclk": 250.5e-9, "off1d": 351.2e-9, "off2d": 451.0e-9, "r1": 352.6e-9, "r2": 452.9e-9}
+    values = {"tclk": 250.5e-9, "off1d": 351.2e-9, "skew_ps": 200.0, "r1": 352.6e-9, "r2": 452.9e-9}
     clock = model.clock_parameters(values)
     assert clock["t_sample_a"] == pytest.approx(0.7e-9)
     assert clock["t_sample_b"] == pytest.approx(0.5e-9)

@@ -51,8 +51,9 @@ extraction. `model/rxfe_model.sv` is the real-number model for top-level simulat
 
 ## Results
 
-The chain benches simulate dsh from its extraction (merged fingers, `make layout`) and the
-other blocks from their schematics; this is the view named "extracted dsh" below. Block
+`doc/datasheet.md` holds every figure with its view and its run, and the tables below agree
+with it. The chain benches simulate dsh from its extraction (merged fingers, `make layout`)
+and the other blocks from their schematics; this is the view named "extracted" below. Block
 benches name their own view. Runs:
 
 - A: `signoff sim signoff/rxfe.toml tone psr step settle power loop noise startup --samples 0`
@@ -65,49 +66,57 @@ benches name their own view. Runs:
 - D: `signoff sim benches/records.toml refresh ota --samples 0` at the four corners and the
   crossings (`doc/crossings.md`).
 - E: `signoff run signoff/dsh.toml` (`doc/notes/dsh-layout.md`).
+- F: `signoff sim signoff/rxfe.toml ctrlclk startup --corner tt,ss_cold,ss_hot,ff_hot`, with
+  `cells/ctrl.sp` from the flow.
+- G: `signoff sim signoff/rxfe.toml model --corner tt,ss_cold,ss_hot,ff_hot` (`doc/model.md`).
+- H: `signoff sim signoff/rxfe.toml logic flow`.
+- I: `signoff sim signoff/rxfe.toml track --corner ss_cold` and `--corner tt`.
+- J: the 40 seeds at tt and ss_cold (`doc/seeds40.md`).
+- K: `make datasheet` and `make passband` at tt.
 
 ### Specification rows
 
 | row | limit | tt | worst of the four corners | met | view | run |
 |---|---|---|---|---|---|---|
-| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 79.3 | 78.5 (ss_cold, seed 4) | yes, stretch too | extracted dsh | B |
-| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 45.0 | 43.9 (ss_hot, seed 4) | yes; stretch missed in 8 of 16 runs | extracted dsh | B |
-| high-pass corner against the capacitor ratio (%) | -10 to 10 | -1.40 | -1.58 (ff_hot) | yes | extracted dsh | A |
-| OTA settling to 0.1 % (ns) | at most 35 | 17.0 | 23.9 (ss_hot) | yes | extracted dsh | A |
-| SFDR (dB) | at least 60 | 93.1 | 74.7 (ff_hot) | yes | extracted dsh | A |
-| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 160.8 | 205.1 (ff_hot) | yes | extracted dsh | A |
-| power (mW) | at most 2.4, at tt | 1.08 | | yes | extracted dsh | A |
-| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.24 | | yes | extracted dsh | A |
-| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.24 | 0.26 (ss_cold) | yes | extracted dsh | A |
-| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 76.1 | 75.4 (ss_cold) | yes | extracted dsh | A |
-| common-mode loop phase margin, the same four states (deg) | at least 45 | 90.1 | 90.1 (tt) | yes | extracted dsh | A |
-| start-up of bias and output common mode (us) | at most 5 | 2.45 | 2.45 (tt, ss_hot, ff_hot) | yes | extracted dsh, transistor ctrl | A |
-| model against transistors (dB) | -0.2 to 0.2 | | | not built | | |
-| logic bench failures | 0 | | | not built | | |
-| flow setup and hold slack (ns), routing violations | at least 0, 0 | | | not built | | |
+| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 79.3 | 78.5 (ss_cold, seed 4) | yes, stretch too | extracted | B |
+| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 45.0 | 43.9 (ss_hot, seed 4) | yes; stretch missed in 8 of 16 runs | extracted | B |
+| high-pass corner against the capacitor ratio (%) | -10 to 10 | -1.40 | -1.58 (ff_hot) | yes | extracted | A |
+| OTA settling to 0.1 % (ns) | at most 35 | 17.0 | 23.9 (ss_hot) | yes | extracted | A |
+| SFDR (dB) | at least 60 | 93.1 | 74.7 (ff_hot) | yes | extracted | A |
+| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 160.8 | 205.1 (ff_hot) | yes | extracted | A |
+| power (mW) | at most 2.4, at tt | 1.08 | | yes | extracted | K |
+| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.24 | | yes | extracted | A |
+| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.24 | 0.26 (ss_cold) | yes | extracted | A |
+| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 76.1 | 75.4 (ss_cold) | yes | extracted | A |
+| common-mode loop phase margin, the same four states (deg) | at least 45 | 90.1 | 90.1 (tt) | yes | extracted | A |
+| start-up of bias and output common mode (us) | at most 5 | 2.45 | 2.45 (tt, ss_hot, ff_hot) | yes | extracted, ctrl from the flow on transistors | F |
+| model against transistors, gain at 1.000 MHz (dB) | -0.2 to 0.2 | -0.081 | -0.109 (ff_hot) | yes | model and extracted | G |
+| logic bench failures | 0 | 0 | | yes | RTL | H |
+| flow setup and hold slack (ns), routing violations | at least 0, 0 | 43.94, 0.115, 0 | | yes | routed ctrl | H |
 
 ### Project rows
 
 | row | limit | tt | worst of the four corners | view | run |
 |---|---|---|---|---|---|
-| SFDR with the spur's four seeds, the fs/2 line included (dB) | at least 60 | 66.2 (seed 4) | 62.7 (ff_hot, seed 4) | extracted dsh | B |
-| worst OTA Vds - Vdsat over the tone bench's samples (mV) | at least 0 | 116.9 | 78.5 (ss_hot) | extracted dsh | A |
-| select margin, ph settled before the gap opens (ns) | at least 5 | 51.49 | 51.23 (ff_hot) | schematic | C |
-| select margin, latch settled before the gap closes (ns) | at least 0.3 | 1.35 | 0.86 (ff_hot) | schematic | C |
-| path A first after release, load seen, ph misses under reset | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | schematic | C |
+| SFDR with the spur's four seeds, the fs/2 line included (dB) | at least 60 | 66.2 (seed 4) | 62.7 (ff_hot, seed 4) | extracted | B |
+| worst OTA Vds - Vdsat over the tone bench's samples (mV) | at least 0 | 116.9 | 78.5 (ss_hot) | extracted | A |
+| select margin, ph settled before the gap opens (ns) | at least 5 | 51.46 | 51.21 (ff_hot) | schematic, ctrl from the flow | F |
+| select margin, latch settled before the gap closes (ns) | at least 0.3 | 1.35 | 0.86 (ff_hot) | schematic, ctrl from the flow | F |
+| path A first after release, load seen, ph misses under reset | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | schematic, ctrl from the flow | F |
 | non-overlap (ns) | 1 to 5 | 2.15 | 1.46 (ff_hot) | schematic | C |
 | bottom-plate advance (ns) | at least 0.5 | 1.24 | 1.02 (ff_hot) | schematic | C |
 | sampling skew A to B (ps) | -50 to 50 | -0.65 | -0.65 (tt) | schematic | C |
 | CD reset residual after one phase (%) | at most 0.1 | 0.0002 | 0.0002 (ss_cold) | schematic | D |
 | CMFB refresh residual after one phase (%) | at most 0.1 | 0.0003 | 0.0004 (ff_hot) | schematic | D |
 | A/B sampled offset at X (uV), signoff/dsh.toml | at most 50 | 1.95 | 1.95 (tt, of tt, ss_cold, ff_hot) | extracted | E |
+| track time constant tau1 (ns), at ss_cold | at most 0.5 | 0.325 | 0.411 (ss_cold) | extracted | I |
+| model's switch time constant against tau1 (%), at ss_cold | -25 to 25 | -9.4 | -7.5 (ss_cold) | extracted | I |
+| model's fs/2 - fin spur with the corner's parameters (dBc) | at least 55 | 83.3 | 82.1 (ff_hot) | model | G |
+| cells/ctrl.sp against the routed netlist | 0 differences | 0 | | routed ctrl | H |
 
-For a row with seeds, the tt column is the worst of the tt runs. The fs/2 line under
-mismatch misses the plan's 66 dBc target in two of the sixteen seeded runs (64.5 and 62.7
-dBc, ff_hot seeds 2 and 4), while SFDR keeps its 60 dB row; the 40-seed distribution comes
-with the model. `signoff run` in `.ci/run` repeats every four-corner run above with the same seeds, and in
-a fresh clone it gave the same worst figures and ended in SIGNOFF OPEN with only the pending
-rows open (38.5 minutes on 8 cores, `doc/cpu.md`).
+For a row with seeds, the tt column is the worst of the tt runs. SEEDS_SENTENCE
+`signoff run` in `.ci/run` repeats every four-corner run above with the same seeds (`doc/cpu.md`
+records its time).
 
 ## Commands
 
@@ -131,12 +140,22 @@ extracts dsh):
 | `make layout_png` | `doc/dsh_layout.png` |
 | `make crossings` | block benches and the tone bench at the crossings of the ranges (`doc/crossings.md`), outside CI |
 | `make cpu` | CPU time and Newton iterations a clock, transistor ctrl against co-simulated (`doc/cpu.md`) |
+| `make flow` | the stock OpenROAD flow of `rtl/ctrl.sv` in `build/flow` (`doc/notes/ctrl-flow.md`) |
+| `make ctrl_netlist` | the flow, then `cells/ctrl.sp` from its routed netlist |
+| `make track` | the track bench at ss_cold and `doc/track_bandwidth.png` |
+| `make model CORNER=tt` | the model bench at one corner: the model's parameters, model against transistors (`doc/model.md`) |
+| `make seeds40` | 40 seeds of the tone and psr benches at tt and ss_cold, outside CI (`doc/seeds40.md`) |
+| `make passband` | the tone bench at five input frequencies at tt, for the datasheet |
+| `make model-long` | the model's 4096-sample spectrum and its passband from 10 kHz to 5 MHz (after `make model` and `make seeds40`) |
+| `make datasheet` | block benches at tt for the datasheet's power by block and step response, and its plots |
 
 ## Tools
 
 The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Magic, Netgen and KLayout
-for the layout, Icarus Verilog for the co-simulated ctrl (installed by `.ci/run` where it
-is missing), Python 3 with numpy (pytest and matplotlib are installed by `.ci/run`), and
+for the layout, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` for ctrl, Icarus
+Verilog for the co-simulated ctrl, the logic tests and the model (installed by `.ci/run`
+where it is missing), Python 3 with numpy (pytest, matplotlib and PyYAML, which the flow's
+scripts read, are installed by `.ci/run`), and
 `signoff`, the sign-off command that the machine provides. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`, which CI prints.
@@ -146,6 +165,9 @@ with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## Documents
 
+- `doc/datasheet.md`: the figures, each with its view and run, and the main curves.
+- `doc/model.md`: the real-number model, its parameters and its agreement with the transistors.
+- `doc/seeds40.md`: the 40-seed distributions at tt and ss_cold.
 - `doc/design_review.rst`: the review findings and the test or run that covers each.
 - `doc/design.md`: design notes, sizes and levels, including the switch sweep.
 - `doc/cpu.md`: simulation time per clock and of the sign-off run.

@@ -48,34 +48,45 @@ model in Icarus with `+rxfe_params=FILE`.
 |---|---|
 | ch_a, ch_b | the dsh cell's cap_cmim units in the netlist, each path's two sides averaged |
 | ci, cf, cd1, cd2 | the hpnet cell's cap_cmim units |
+| (all of these) | times the corner's cap_cmim against its drawn size, from a reference cap_cmim at rest |
 | cx, cg | hpnet's wire estimates at X and at the virtual ground |
 | a0 | loop gain at 10 kHz of the held phase state (the loop bench's deck) over the feedback factor that the capacitors give |
 | tau_ota | 1 / (2 pi f_u) of the same loop |
-| t_sample_a, t_sample_b | where each bottom-plate phase turns its switch off after the clk edge (the clkgen deck) |
+| tau_a, tau_b | (Rs + R_TG + R_bottom) CH of each path held at rest in its track state at 0.2 V (`benches/model_switch.cir`) |
+| t_sample_a | where p1d turns path A's bottom-plate switch off after the clk edge (the clkgen deck) |
+| t_sample_b | t_sample_a less the clkgen deck's skew |
 | t_gap | from the clk edge to the first top-plate phase rising (the clkgen deck) |
 | offset_a, offset_b | half the A/B difference at X of the dsh offset deck, with opposite signs |
-| tau_a, tau_b | zero in the model bench, where they only move the phase |
 | vcmo, temperature | the settled transient and the corner |
+
+The track bench checks the model's way of taking the switch time constant against the time
+constant fitted to the held response at ss_cold: 0.380 ns against 0.411 ns, -7.5 %, within
+the project row model_switch_tau of 25 % (`doc/design.md`, track bandwidth).
 
 ## Agreement with the transistors
 
 The bench runs the model and the chain (extracted dsh, the other blocks schematic, ctrl
 co-simulated) with 1.000 MHz at 0.4 Vpp differential for 160 clocks, and compares the gains
-over the last 100 clocks. Runs: `signoff sim signoff/rxfe.toml model --corner tt` and
-`--corner ss_cold,ss_hot,ff_hot`.
+over the last 100 clocks. Run: `signoff sim signoff/rxfe.toml model --corner
+tt,ss_cold,ss_hot,ff_hot` (run G of the datasheet). The model's spur is set by its kT/C noise,
+since the nominal paths differ only by the clkgen deck's skew of about 1 ps.
 
-| corner | model (dB) | transistors (dB) | difference (dB) | loop gain | tau_ota (ns) | model spur (dBc) |
-|---|---|---|---|---|---|---|
-| tt | 0.186 | 0.267 | -0.081 | 55.3 | 1.47 | 86.3 |
-| ss_cold | 0.203 | 0.281 | -0.078 | 61.3 | 1.04 | 84.6 |
-| ss_hot | 0.155 | 0.226 | -0.070 | 47.1 | 1.68 | 82.5 |
-| ff_hot | 0.160 | 0.268 | -0.108 | 48.2 | 1.69 | 82.5 |
+| corner | model (dB) | transistors (dB) | difference (dB) | loop gain | tau_ota (ns) | tau_a (ns) | model spur (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.186 | 0.267 | -0.081 | 55.3 | 1.47 | 0.295 | 83.3 |
+| ss_cold | 0.204 | 0.281 | -0.077 | 61.3 | 1.04 | 0.381 | 85.0 |
+| ss_hot | 0.157 | 0.226 | -0.069 | 47.1 | 1.68 | 0.391 | 82.9 |
+| ff_hot | 0.159 | 0.268 | -0.109 | 48.2 | 1.69 | 0.258 | 82.1 |
 
 The row is -0.2 to 0.2 dB. The model reads 0.07 to 0.11 dB low at every corner. The
-parasitic capacitance on the hold capacitors' top plates (the input switches' junctions, not
-in the netlist's capacitor list) samples with CH and is one likely part of it: 5 % more CH
-raises the ideal gain at 1 MHz by 0.05 dB. The model's spur at the tone bench's input, with the
-corner's parameters and its own noise, is judged by the project row model_spur (55 dBc).
+parasitic capacitance on the hold capacitors' plates (the switches' junctions, not in the
+netlist's capacitor list) samples with CH and is the likely cause: the track bench measures
+4.36 pF across CH at tt against 4.00 pF drawn, and 9 % more CH raises the ideal gain at
+1 MHz by about 0.09 dB (`doc/notes/model-bench.md`). The model's spur at the tone bench's input, with the
+corner's parameters and its own noise, is judged by the project row model_spur (55 dBc). The
+planted fault `tests/faults/hpnet_cd2_unit.patch` draws CD2 with the 250 fF unit of CH: the
+bench then reads cd2 = 250 fF and the model's spur falls to 32.3 dBc at tt, which the row
+catches (a copy with the patch applied, `signoff sim signoff/rxfe.toml model --corner tt`).
 
 ## Known answers
 
