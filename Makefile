@@ -82,7 +82,7 @@ model: rtl layout
 seeds40: rtl layout
 	signoff sim signoff/rxfe.toml tone psr --corner tt --samples 40 --out build/seeds40_tt
 	signoff sim signoff/rxfe.toml tone psr --corner ss_cold --samples 40 --out build/seeds40_ss_cold
-	python3 scripts/seeds40.py build/seeds40_tt/spec build/seeds40_ss_cold/spec doc/seeds40.csv doc/seeds40_table.md
+	python3 scripts/seeds40.py build/seeds40_tt/spec build/seeds40_ss_cold/spec doc/seeds40.csv build/seeds40_table.md
 
 # transistor points of the passband at tt: the tone bench at other coherent bins
 PASSBAND := 78125,234375,1015625,2031250,3984375

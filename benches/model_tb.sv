@@ -46,6 +46,7 @@ module model_tb;
     void'($value$plusargs("step=%f", step));
     void'($value$plusargs("step_time=%f", step_time));
     void'($value$plusargs("clocks=%d", clocks));
+    void'($value$plusargs("vcms=%f", vcms));
     void'($value$plusargs("samples=%s", samples));
     handle = $fopen(samples, "w");
     if (handle == 0) $fatal(1, "model_tb: cannot write %s", samples);

@@ -49,6 +49,7 @@ module rxfe_model (
   real x = 0.0, g = 0.0, y = 0.0;   // X, virtual ground and inverted output, differential
   real cd1_left = 0.0, cd2_left = 0.0;  // differential voltage left on each CD by its reset
   logic tracked_a = 1'bx;           // the path that tracked in the period that just ended
+  logic range_warned = 1'b0;
   string parameter_file;
 
   initial begin
@@ -170,6 +171,12 @@ module rxfe_model (
     #(t_gap * 1e9);
 
     // SAMPLING
+    // the input switches are sized for a common mode of 0.2 V
+    if (tracked_a !== 1'bx && ((inp + inn) / 2 < 0.1 || (inp + inn) / 2 > 0.3) && !range_warned) begin
+      $warning("rxfe_model: input common mode %.3f V at %t is outside 0.1 to 0.3 V, where the model holds",
+               (inp + inn) / 2, $realtime);
+      range_warned = 1'b1;
+    end
     if (tracked_a === 1'b1) begin
       instant = edge_time + t_sample_a - tau_a;
       held_a = input_at(instant) + offset_a + gauss(ktc(ch_a));

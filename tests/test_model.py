@@ -229,3 +229,14 @@ def test_rest_path_gives_resistance_scale_and_capacitance():
         track.rest_path(1 / (-1 / 80.0 + 1j * omega * 4.4e-12), reference)
     with pytest.raises(MeasureError):
         track.rest_path(1 / (1 / 80.0 + 1j * omega * 4.4e-12), reference / 2)
+
+
+def test_input_common_mode_outside_the_switches_range_warns(binary, tmp_path):
+    params = tmp_path / "model.params"
+    model.write_parameters(str(params), IDEAL)
+    result = subprocess.run(["vvp", "-n", binary, f"+rxfe_params={params}", f"+samples={tmp_path / 's.dat'}",
+                             "+clocks=10"], capture_output=True, text=True)
+    assert "common mode" not in result.stdout
+    result = subprocess.run(["vvp", "-n", binary, f"+rxfe_params={params}", f"+samples={tmp_path / 's.dat'}",
+                             "+clocks=10", "+vcms=0.5"], capture_output=True, text=True)
+    assert "input common mode 0.500 V" in result.stdout

@@ -68,7 +68,9 @@ schematics. "Schematic" is a block bench on schematics. "Model" is the real-numb
 | track time constant | held response, 24 to 606 MHz | at most 0.5 ns at ss_cold | 0.325 ns | 0.411 ns (ss_cold) | extracted | I |
 | track bandwidth | -3 dB of the fitted response | | 485 MHz | 384 MHz (ss_cold) | extracted | I |
 | aperture time | fitted tau2 | | 0.154 ns | 0.183 ns (ss_cold) | extracted | I |
-| model against transistors | gain at 1.000 MHz | -0.2 to 0.2 dB | MODEL_TT | MODEL_WORST | model and extracted | G |
+| model's switch time constant against tau1 | (Rs + R_TG + R_bottom) CH at 0.2 V | -25 to 25 % at ss_cold | -9.4 % | -7.5 % (ss_cold) | extracted | I |
+| model's spur at fs/2 - fin | corner parameters, kT/C noise | at least 55 dBc | 83.3 dBc | 82.1 dBc (ff_hot) | model | G |
+| model against transistors | gain at 1.000 MHz | -0.2 to 0.2 dB | -0.081 dB | -0.109 dB (ff_hot) | model and extracted | G |
 | logic bench | Icarus, reset test and ctrl with the model | 0 failures | 0 | | RTL | H |
 | setup slack | slow and fast Liberty, 5 % derate | at least 0 ns | 43.94 ns | | routed ctrl | H |
 | hold slack | | at least 0 ns | 0.115 ns | | routed ctrl | H |
@@ -152,4 +154,16 @@ as logic. `+rxfe_params=FILE` loads a corner's parameters, which the model bench
 
 ## Not run
 
-NOT_RUN
+- Only dsh is drawn. The other blocks are simulated from their schematics with estimated wire
+  loads, and ctrl from its routed netlist without the route's parasitics.
+- The crossings of the ranges (`doc/crossings.md`) were run with the hand-written ctrl, and
+  not again with the routed one. The model, track and passband benches were not run there.
+- The track bench ran at tt and ss_cold only, the passband's transistor points at tt only,
+  and the 40 seeds at tt and ss_cold only; ss_hot and ff_hot have the four seeds of CI.
+- The model has no OTA noise, slew or distortion, so its spectrum shows kT/C noise and path
+  mismatch only. Its mismatch in the long spectrum is one sigma of an equivalent CH and offset
+  mismatch scaled from the 40 seeds' spur and fs/2 line, not the devices' own mismatch.
+- Power by block comes from the block benches, not from a split of the chain's supply current.
+- The noise row is an estimate from .noise and kT/C, since ngspice has no periodic noise
+  analysis; no transient noise was run.
+- The supply rejection's stretch row of 50 dB is missed in 8 of the 16 seeded CI runs.

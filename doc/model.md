@@ -100,7 +100,9 @@ independently in Python:
 - finite gain, wire capacitance, incomplete settling and unequal CD follow the three-node
   equations sample by sample;
 - the kT/C noise of a long record is that of the same sources in Python, within 8 %;
-- an unknown parameter, a negative capacitor and an unreadable parameter file stop the model.
+- an unknown parameter, a negative capacitor and an unreadable parameter file stop the model,
+  an input that is not a number stops it, and an input common mode outside 0.1 to 0.3 V at a
+  sampling instant gives one warning.
 
 ## Logic bench
 
