@@ -96,7 +96,8 @@ MODEL_RUN ?= build/model_tt/spec/model/tt
 
 model-long: rtl
 	python3 scripts/model_long.py $(MODEL_RUN)/model_agreement.params doc/seeds40.csv \
-	  "make model-long" doc/model_spectrum.png doc/model_passband.png doc/passband_points.csv
+	  "make model-long: tt parameters of the model bench ($(MODEL_RUN)), mismatch of make seeds40" \
+	  doc/model_spectrum.png doc/model_passband.png doc/passband_points.csv
 
 # block benches at tt for the datasheet's power by block and step response, and its plots
 datasheet: rtl layout

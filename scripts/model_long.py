@@ -134,7 +134,7 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-140, 5)
-    axis.set_title(f"Model, {LONG} samples, 1.0156 MHz 0.4 Vpp, 1-sigma mismatch and kT/C ({run_name})", fontsize=8)
+    axis.set_title(f"Model, {LONG} samples, 1.0156 MHz 0.4 Vpp, one-sigma mismatch and kT/C\n{run_name}", fontsize=8)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(spectrum_png)
@@ -146,11 +146,11 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
         with open(points_csv) as handle:
             points = [row for row in csv.reader(line for line in handle if not line.startswith("#"))][1:]
         axis.semilogx([float(row[0]) for row in points], [float(row[1]) for row in points], "o",
-                      label="transistors, extracted dsh")
+                      label="transistors, extracted dsh (make passband)")
     axis.set_xlabel("input frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_ylim(-12, 3)
-    axis.set_title(f"Passband at tt ({run_name})", fontsize=8)
+    axis.set_ylim(-22, 3)
+    axis.set_title(f"Passband at tt\n{run_name}", fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
