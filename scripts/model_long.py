@@ -116,6 +116,15 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
             gains.append(20 * np.log10(sine_gain(samples_in, samples_out, frequency, clocks - 300)))
         ideal = [20 * np.log10(abs(measure.chain_response(np.exp(2j * np.pi * f / FS), base["ch_a"], base["ci"],
                                                            base["cf"], base["cd1"]))) for f in PASSBAND]
+        points = []
+        if points_csv:
+            with open(points_csv) as handle:
+                rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))][1:]
+            for frequency, gain in ((float(row[0]), float(row[1])) for row in rows):
+                clocks = int(max(600, 3 * FS / frequency)) + 300
+                samples_in, samples_out = model.run(quiet, frequency, clocks)
+                points.append((frequency, gain, 20 * np.log10(sine_gain(samples_in, samples_out, frequency,
+                                                                         clocks - 300))))
 
     print(f"spur_1pct_dbc = {spur_1:.2f}")
     print(f"fs2_1mv_dbc = {fs2_1:.2f}")
@@ -125,8 +134,11 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
     print(f"long_fs2_dbc = {figures['fs2_dbc']:.2f}")
     print(f"long_sfdr_db = {figures['sfdr_db']:.2f}")
     print(f"long_noise_uvrms = {1e6 * noise_rms:.1f}")
-    for frequency, gain in zip(PASSBAND, gains):
-        print(f"passband {frequency / 1e3:9.1f} kHz {gain:7.3f} dB")
+    for frequency, gain, reference in zip(PASSBAND, gains, ideal):
+        print(f"passband {frequency / 1e3:9.1f} kHz model {gain:7.3f} dB, ideal charge model {reference:7.3f} dB")
+    for frequency, transistors, gain in points:
+        print(f"point {frequency / 1e3:9.1f} kHz transistors {transistors:7.3f} dB, model {gain:7.3f} dB, "
+              f"difference {gain - transistors:6.3f} dB")
 
     # PLOTS
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -142,10 +154,8 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.semilogx(PASSBAND, gains, label="model, corner parameters")
     axis.semilogx(PASSBAND, ideal, linestyle="--", label="ideal charge model")
-    if points_csv:
-        with open(points_csv) as handle:
-            points = [row for row in csv.reader(line for line in handle if not line.startswith("#"))][1:]
-        axis.semilogx([float(row[0]) for row in points], [float(row[1]) for row in points], "o",
+    if points:
+        axis.semilogx([point[0] for point in points], [point[1] for point in points], "o",
                       label="transistors, extracted dsh (make passband)")
     axis.set_xlabel("input frequency (Hz)")
     axis.set_ylabel("gain (dB)")

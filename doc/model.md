@@ -110,3 +110,31 @@ independently in Python:
 checks that ph toggles from its first load, that path A tracks first after release, that the
 tone's gain at 1.015625 MHz is within 1 dB and that a 50 mV step decays within 10 % of the
 capacitor corner. It runs in the logic bench with the reset test.
+
+## Long records
+
+`make model-long MODEL_RUN=build/model4/spec/model/tt` (run L) runs the model with the tt
+parameters of run G. The mismatch comes from the 40 seeds at tt (run J): a line grows in
+proportion to its mismatch, so one model run with 1 % more CH in one path (62.3 dBc at
+fs/2 - fin) and one with 1 mV between the paths' offsets (56.6 dBc at fs/2) scale each seed's
+spur and fs/2 line to an equivalent mismatch. Their rms over the 40 seeds is 0.143 % of CH and
+272 uV, and the long spectrum takes one sigma of each, split evenly between the paths.
+
+| figure, 4096 samples at 1.015625 MHz, 0.4 Vpp | model |
+|---|---|
+| spur at fs/2 - fin | 79.1 dBc |
+| fs/2 line | 67.9 dBc |
+| SFDR | 67.9 dB |
+| kT/C noise over 0 to 5 MHz | 93.6 uVrms |
+
+The passband from 10 kHz to 5 MHz (noise off) lies 0.09 to 0.19 dB under the ideal charge
+model, the most from 200 kHz to 3 MHz where the finite loop gain counts. Against the
+transistor chain at tt (`make passband`, run K) the model reads low by 0.02 to 0.12 dB:
+
+| input (kHz) | transistors (dB) | model (dB) | difference (dB) |
+|---|---|---|---|
+| 78.1 | -3.444 | -3.480 | -0.036 |
+| 234.4 | 0.323 | 0.290 | -0.033 |
+| 1015.6 | 0.245 | 0.163 | -0.082 |
+| 2031.2 | -1.519 | -1.639 | -0.120 |
+| 3984.4 | -4.007 | -4.025 | -0.018 |
