@@ -128,7 +128,7 @@ spur and fs/2 line to an equivalent mismatch. Their rms over the 40 seeds is 0.1
 | kT/C noise over 0 to 5 MHz | 93.6 uVrms |
 
 The passband from 10 kHz to 5 MHz (noise off) lies 0.09 to 0.19 dB under the ideal charge
-model, the most from 200 kHz to 3 MHz where the finite loop gain counts. Against the
+model, the most (0.17 to 0.19 dB) from 200 kHz to 4 MHz. Against the
 transistor chain at tt (`make passband`, run K) the model reads low by 0.02 to 0.12 dB:
 
 | input (kHz) | transistors (dB) | model (dB) | difference (dB) |
