@@ -114,9 +114,12 @@ benches name their own view. Runs:
 | model's fs/2 - fin spur with the corner's parameters (dBc) | at least 55 | 83.3 | 82.1 (ff_hot) | model | G |
 | cells/ctrl.sp against the routed netlist | 0 differences | 0 | | routed ctrl | H |
 
-For a row with seeds, the tt column is the worst of the tt runs. SEEDS_SENTENCE
-`signoff run` in `.ci/run` repeats every four-corner run above with the same seeds (`doc/cpu.md`
-records its time).
+For a row with seeds, the tt column is the worst of the tt runs. Over 40 seeds at tt and
+ss_cold (run J, `doc/seeds40.md`) the spur and SFDR hold their rows in every seed, the fs/2
+line misses the plan's 66 dBc target in 10 of 40 seeds at tt, and supply rejection falls under
+its 40 dB in 2 of 39 seeds at tt and 3 of 40 at ss_cold (38.1 dB worst), which stands open in
+`signoff/pending`. `signoff run` in `.ci/run` repeats every four-corner run above with the
+same seeds (`doc/cpu.md` records its time).
 
 ## Commands
 

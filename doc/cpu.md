@@ -36,7 +36,8 @@ settle, power, startup, loop and noise benches (32 to 81 clocks) at the four cor
 block benches, the planted faults and the dsh layout, extraction and its offset bench add
 a few minutes.
 
-The whole `.ci/run` in a fresh clone, with nothing else running, took 38.5 minutes of wall
+Before the model and the logic benches, the whole `.ci/run` in a fresh clone, with nothing
+else running, took 38.5 minutes of wall
 time and 290 CPU minutes (user and system of every process it started) on 8 cores. It
 ended in SIGNOFF PASS for dsh and SIGNOFF OPEN for rxfe with only the pending rows open.
 That is 8.5 minutes over the 30-minute aim and within the 120-minute CI limit. The tone
@@ -45,3 +46,18 @@ a clock, about 240 of the 290 CPU minutes by their run times, and the last tone 
 the end of the run. The first chain, with the transistor ctrl, no chgtol and the
 schematic dsh, took 58.7 to 63.3 minutes and 450 to 476 CPU minutes for the same runs.
 On a 2-core machine this run would take about 2.5 hours and miss the CI limit.
+
+## With the model, the logic and the track bench
+
+The sign-off run now also holds the model bench at the four corners (an 80-clock settled
+transient, the held loop deck, the clkgen, dsh offset and paths-at-rest decks, and a
+160-clock chain, about 10 CPU minutes a corner), the track bench at ss_cold, the logic and
+flow benches (under a minute), and the planted CD2 fault, which runs the model bench again at
+the four corners. The whole `.ci/run` in a fresh clone of c910eb1 with an empty HOME took
+112.4 minutes of wall time and 378 CPU minutes (user and system of every process it started,
+from `/usr/bin/time`), and ended in SIGNOFF PASS for dsh and for rxfe. The machine was shared
+with the 40-seed runs (8 to 11 more ngspice processes, a load of 14 to 19 on 8 cores), so the
+wall time is not that of a run alone; 378 CPU minutes on 8 free cores would take about 50
+minutes, which was not measured. That is 88 CPU minutes more than before, and over the
+30-minute aim.
+

@@ -83,7 +83,22 @@ sampled white noise, and the kT/C terms from the netlist's capacitors.
 
 ## Distributions over 40 seeds
 
-SEEDS_TABLE
+Run J (`make seeds40`, `doc/seeds40.md`), extracted, seeds 1 to 40:
+
+| figure | corner | mean | sigma | worst (seed) | limit | seeds below |
+|---|---|---|---|---|---|---|
+| spur at fs/2 - fin (dBc) | tt | 83.2 | 7.1 | 72.8 (7) | 55 (65 stretch) | 0 |
+| spur at fs/2 - fin (dBc) | ss_cold | 86.1 | 7.2 | 74.4 (30) | 55 (65 stretch) | 0 |
+| SFDR (dB) | tt | 71.3 | 6.9 | 61.4 (37) | 60 | 0 |
+| SFDR (dB) | ss_cold | 75.5 | 6.7 | 65.9 (37) | 60 | 0 |
+| fs/2 line (dBc) | tt | 72.3 | 8.9 | 61.4 (37) | 66, the plan's target | 10 |
+| fs/2 line (dBc) | ss_cold | 76.6 | 8.5 | 65.9 (37) | 66, the plan's target | 1 |
+| supply rejection (dB) | tt, 39 seeds | 50.4 | 7.7 | 38.9 (26) | 40 (50 stretch) | 2 (20 under 50) |
+| supply rejection (dB) | ss_cold | 49.5 | 8.0 | 38.1 (26) | 40 (50 stretch) | 3 (24 under 50) |
+
+Supply rejection misses its 40 dB in 5 of the 79 seeded runs, always at the 1 MHz line
+itself, while the four seeds of CI meet it (43.9 dB worst). This is open. Seed 16 of the psr
+bench at tt stopped with "timestep too small" and gave no figure.
 
 ![spur, SFDR and supply rejection over 40 seeds](seeds40.png)
 
@@ -150,7 +165,11 @@ as logic. `+rxfe_params=FILE` loads a corner's parameters, which the model bench
 - J: `make seeds40`.
 - K: `signoff sim signoff/rxfe.toml bias clkgen power step --corner tt --samples 0`, and
   `make passband` for the transistor points of the passband.
-- L: `make model-long`.
+- L: `make model-long MODEL_RUN=build/model4/spec/model/tt`, with run G's tt parameters and
+  run J's seeds.
+- M: `.ci/run` in a fresh clone of c910eb1 with an empty HOME: `signoff run` on both
+  configurations ended in SIGNOFF PASS, and repeated every four-corner row above with the same
+  figures (the model's spur read 82.0 dBc at ff_hot against 82.1 in run G).
 
 ## Not run
 

@@ -45,3 +45,11 @@ of the trapezoidal runs) and a 0.1 ns maximum step (about twice as slow) ran thr
 configuration keeps the trapezoidal method, because every chain run at the four corners,
 nominal and with the rows' seeds (about 80 runs), ran through with it. A stop at a crossing
 is recorded there, and a stop in a sign-off run fails that run.
+
+## A seed of the 40-seed record
+
+Seed 16 of the psr bench at tt stopped with "timestep too small; trouble with node iref" at
+3.15 us in the 40-seed record (`doc/seeds40.md`), the only stop in its 160 runs. It is listed
+there as a run without a figure. CI's seeds 1 to 4 ran through at every corner, and the
+configuration was not changed for it, so it stays a known risk for any new seed or netlist.
+
