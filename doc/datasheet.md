@@ -65,10 +65,10 @@ schematics. "Schematic" is a block bench on schematics. "Model" is the real-numb
 | differential loop phase margin | worst of phase and gap, with and without load | at least 60 deg | 76.1 deg | 75.4 deg (ss_cold) | extracted | A |
 | common-mode loop phase margin | the same four states | at least 45 deg | 90.1 deg | 90.1 deg | extracted | A |
 | start-up of bias and output common mode | 1 us supply ramp | at most 5 us | 2.45 us | 2.45 us (tt, ss_hot, ff_hot) | extracted, ctrl from the flow | F |
-| track time constant | held response, 24 to 606 MHz | at most 0.5 ns at ss_cold | 0.325 ns | 0.411 ns (ss_cold) | extracted | I |
-| track bandwidth | -3 dB of the fitted response | | 485 MHz | 384 MHz (ss_cold) | extracted | I |
-| aperture time | fitted tau2 | | 0.154 ns | 0.183 ns (ss_cold) | extracted | I |
-| model's switch time constant against tau1 | (Rs + R_TG + R_bottom) CH at 0.2 V | -25 to 25 % at ss_cold | -9.4 % | -7.5 % (ss_cold) | extracted | I |
+| track time constant | held response, 24 to 606 MHz | at most 0.5 ns at ss_cold | 0.325 ns | 0.411 ns (ss_cold, of tt and ss_cold) | extracted | I |
+| track bandwidth | -3 dB of the fitted response | | 485 MHz | 384 MHz (ss_cold, of tt and ss_cold) | extracted | I |
+| aperture time | fitted tau2 | | 0.154 ns | 0.183 ns (ss_cold, of tt and ss_cold) | extracted | I |
+| model's switch time constant against tau1 | (Rs + R_TG + R_bottom) CH at 0.2 V | -25 to 25 % at ss_cold | -9.4 % | -7.5 % (ss_cold, of tt and ss_cold) | extracted | I |
 | model's spur at fs/2 - fin | corner parameters, kT/C noise | at least 55 dBc | 83.3 dBc | 82.1 dBc (ff_hot) | model | G |
 | model against transistors | gain at 1.000 MHz | -0.2 to 0.2 dB | -0.081 dB | -0.109 dB (ff_hot) | model and extracted | G |
 | logic bench | Icarus, reset test and ctrl with the model | 0 failures | 0 | | RTL | H |
@@ -115,6 +115,10 @@ The output spectrum of the transistor chain over the last 128 clocks, and of the
 ![output spectrum, transistors](tone_spectrum.png)
 
 ![output spectrum, model](model_spectrum.png)
+
+In the model's record (run L) the spur at fs/2 - fin reads 79.1 dBc, the fs/2 line 67.9 dBc
+and the kT/C noise 93.6 uVrms from 0 to 5 MHz. The equivalent mismatch behind it is 0.143 %
+of CH between the paths and 272 uV between their offsets (`doc/model.md`).
 
 The step response decays with the corner that CF and CD set. The first samples after the
 step rise through the charge-sharing pole of CH and CI.
