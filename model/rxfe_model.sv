@@ -36,7 +36,7 @@ module rxfe_model (
   real offset_a = 0.0;         // differential offset that path A leaves on its CH
   real offset_b = 0.0;         // path B's
   real temperature = 300.15;   // kelvin, for kT/C
-  real vcmo = 0.55;            // output common mode
+  real vcmo = 0.71;            // output common mode at tt
   real noise = 0.0;            // 1 adds kT/C noise
   integer seed = 1;
 

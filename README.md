@@ -33,7 +33,7 @@ extraction. `model/rxfe_model.sv` is the real-number model for top-level simulat
 | pin | direction | level | description |
 |---|---|---|---|
 | inp, inn | input | 0.20 V common mode, 0.4 Vpp differential | signal, driven through 50 ohm a side in the testbenches |
-| outp, outn | output | 0.55 V common mode | held output; the next stage samples it 5 ns before each rising clk edge |
+| outp, outn | output | vcmo common mode, 0.71 V at tt (0.65 to 0.78 V over the corners) | held output; the next stage samples it 5 ns before each rising clk edge |
 | clk | input | 0 to vdd, 10 MHz, equal phases | master clock; one output sample a period |
 | rst_n | input | 0 to vdd | synchronised reset; the phases keep running while it is low |
 | iref | input | 10 uA into the pin | bias reference current |

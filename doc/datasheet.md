@@ -24,7 +24,7 @@ fs/2 - fin, which only a mismatch between the two paths can make.
 | pin | direction | level | description |
 |---|---|---|---|
 | inp, inn | input | 0.20 V common mode, 0.4 Vpp differential | signal |
-| outp, outn | output | vcmo common mode (0.65 to 0.76 V over the corners) | held output; sample it 5 ns before each rising clk edge |
+| outp, outn | output | vcmo common mode, 0.71 V at tt (0.65 to 0.78 V over the corners, run G) | held output; sample it 5 ns before each rising clk edge |
 | clk | input | 0 to vdd, 10 MHz, equal phases | master clock |
 | rst_n | input | 0 to vdd | synchronised reset; the phases keep running while it is low, and path A tracks first after release |
 | iref | input | 10 uA into the pin | bias reference current |
