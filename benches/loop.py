@@ -9,16 +9,22 @@ from ngrun import finish_held, run_settled_then_held
 CASES = ["phase_load", "phase", "gap_load", "gap"]
 
 
-def margins(folder, voltage_file, current_file):
+def loop_gains(folder, voltage_file, current_file):
+    """Frequencies and the return ratio of each held case, from a voltage and a current injection."""
     f, volts = read_complex(os.path.join(folder, voltage_file), [f"{side}{k}" for k in range(1, 5) for side in "xy"])
     fi, currents = read_complex(os.path.join(folder, current_file), [f"iy{k}" for k in range(1, 5)])
     if len(f) != len(fi) or np.any(f != fi):
         raise MeasureError("voltage and current runs differ in frequency")
-    result = {}
+    gains = {}
     for k, case in enumerate(CASES, 1):
         iy = currents[f"iy{k}"]
-        result[case] = phase_margin(f, double_injection(volts[f"x{k}"], volts[f"y{k}"], 1 - iy, iy))
-    return result
+        gains[case] = double_injection(volts[f"x{k}"], volts[f"y{k}"], 1 - iy, iy)
+    return f, gains
+
+
+def margins(folder, voltage_file, current_file):
+    f, gains = loop_gains(folder, voltage_file, current_file)
+    return {case: phase_margin(f, loop) for case, loop in gains.items()}
 
 
 def main():

@@ -6,9 +6,10 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, compare_held, double_injection, phase_margin, print_figures, read_columns,
+from measure import (MeasureError, _mean_of, _number, compare_held, phase_margin, print_figures, read_columns,
                      read_complex, run_dir, sample, sample_times, subckt_capacitors, subckt_lines, tone_figures)
 from ngrun import ROOT, run, run_settled_then_held
+from loop import loop_gains
 from dsh_offset import COLUMNS, ab_offset
 from track import REST_FREQUENCY, rest_path
 
@@ -26,10 +27,10 @@ def wire_capacitors(netlist, subckt):
     caps = {}
     for words in subckt_lines(netlist, subckt):
         if words[0].lower().startswith("c") and len(words) >= 4:
-            match = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3].lower())
-            if not match:
+            try:
+                farad = _number(words[3])
+            except ValueError:
                 raise MeasureError(f"{netlist}: unreadable capacitor {' '.join(words)}")
-            farad = float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match.group(2)]
             key = tuple(sorted(words[1:3]))
             caps[key] = caps.get(key, 0.0) + farad
     return caps
@@ -42,21 +43,15 @@ def capacitor_parameters(netlist):
     hpnet = subckt_capacitors(netlist, "hpnet")
     wires = wire_capacitors(netlist, "hpnet")
 
-    def side_mean(caps, pairs, where):
-        try:
-            return float(np.mean([caps[tuple(sorted(pair))] for pair in pairs]))
-        except KeyError as error:
-            raise MeasureError(f"{where}: capacitor {error} not found")
-
     return {
-        "ch_a": side_mean(dsh, [("tap", "bap"), ("tan", "ban")], "dsh"),
-        "ch_b": side_mean(dsh, [("tbp", "bbp"), ("tbn", "bbn")], "dsh"),
-        "ci": side_mean(hpnet, [("gp", "xp"), ("gn", "xn")], "hpnet"),
-        "cf": side_mean(hpnet, [("gp", "outn"), ("gn", "outp")], "hpnet"),
-        "cd1": side_mean(hpnet, [("d1pg", "d1po"), ("d1ng", "d1no")], "hpnet"),
-        "cd2": side_mean(hpnet, [("d2pg", "d2po"), ("d2ng", "d2no")], "hpnet"),
-        "cx": side_mean(wires, [("xp", "vss"), ("xn", "vss")], "hpnet wiring"),
-        "cg": side_mean(wires, [("gp", "vss"), ("gn", "vss")], "hpnet wiring"),
+        "ch_a": _mean_of(dsh, [("tap", "bap"), ("tan", "ban")], "dsh"),
+        "ch_b": _mean_of(dsh, [("tbp", "bbp"), ("tbn", "bbn")], "dsh"),
+        "ci": _mean_of(hpnet, [("gp", "xp"), ("gn", "xn")], "hpnet"),
+        "cf": _mean_of(hpnet, [("gp", "outn"), ("gn", "outp")], "hpnet"),
+        "cd1": _mean_of(hpnet, [("d1pg", "d1po"), ("d1ng", "d1no")], "hpnet"),
+        "cd2": _mean_of(hpnet, [("d2pg", "d2po"), ("d2ng", "d2no")], "hpnet"),
+        "cx": _mean_of(wires, [("xp", "vss"), ("xn", "vss")], "hpnet wiring"),
+        "cg": _mean_of(wires, [("gp", "vss"), ("gn", "vss")], "hpnet wiring"),
     }
 
 
@@ -81,12 +76,8 @@ def loop_parameters(f, loop, beta):
 
 def phase_loop(folder):
     """Differential loop gain of the held phase state with the next-stage load."""
-    f, volts = read_complex(os.path.join(folder, "loop_dv.dat"), [f"{side}{k}" for k in range(1, 5) for side in "xy"])
-    fi, currents = read_complex(os.path.join(folder, "loop_di.dat"), [f"iy{k}" for k in range(1, 5)])
-    if len(f) != len(fi) or np.any(f != fi):
-        raise MeasureError("voltage and current runs differ in frequency")
-    iy = currents["iy1"]
-    return f, double_injection(volts["x1"], volts["y1"], 1 - iy, iy)
+    f, gains = loop_gains(folder, "loop_dv.dat", "loop_di.dat")
+    return f, gains["phase_load"]
 
 
 # CLOCK

@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from measure import (FS, MeasureError, line_amplitudes, print_figures, probe_figures, read_columns, run_dir, sample, sample_times,
-                     tone_figures)
+from measure import (FS, MeasureError, line_amplitudes, print_figures, probe_figures, read_columns, run_dir, sample,
+                     sample_times, tone_figures)
 
 FIRST_EDGE = 50.5e-9  # rig.inc: first rising clk edge
 WINDOW = 128

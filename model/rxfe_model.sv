@@ -48,7 +48,6 @@ module rxfe_model (
   real held_a = 0.0, held_b = 0.0;  // differential voltage on each CH
   real x = 0.0, g = 0.0, y = 0.0;   // X, virtual ground and inverted output, differential
   real cd1_left = 0.0, cd2_left = 0.0;  // differential voltage left on each CD by its reset
-  logic tracked_a = 1'bx;           // the path that tracked in the period that just ended
   logic range_warned = 1'b0;
   string parameter_file;
 
@@ -171,16 +170,17 @@ module rxfe_model (
     #(t_gap * 1e9);
 
     // SAMPLING
+    // track_a still holds the path that tracked in the period that just ended
     // the input switches are sized for a common mode of 0.2 V
-    if (tracked_a !== 1'bx && ((inp + inn) / 2 < 0.1 || (inp + inn) / 2 > 0.3) && !range_warned) begin
+    if (track_a !== 1'bx && ((inp + inn) / 2 < 0.1 || (inp + inn) / 2 > 0.3) && !range_warned) begin
       $warning("rxfe_model: input common mode %.3f V at %t is outside 0.1 to 0.3 V, where the model holds",
                (inp + inn) / 2, $realtime);
       range_warned = 1'b1;
     end
-    if (tracked_a === 1'b1) begin
+    if (track_a === 1'b1) begin
       instant = edge_time + t_sample_a - tau_a;
       held_a = input_at(instant) + offset_a + gauss(ktc(ch_a));
-    end else if (tracked_a === 1'b0) begin
+    end else if (track_a === 1'b0) begin
       instant = edge_time + t_sample_b - tau_b;
       held_b = input_at(instant) + offset_b + gauss(ktc(ch_b));
     end
@@ -188,11 +188,9 @@ module rxfe_model (
     if (select !== 1'b0 && select !== 1'b1) begin
       phases_on = 1'b0;
       track_a = 1'bx;
-      tracked_a = 1'bx;
     end else begin
       phases_on = 1'b1;
       track_a = select;
-      tracked_a = select;
 
       // CHARGE SHARING AND HIGH-PASS
       // path B drives X in p1 with CD1 across CF; path A in p2 with CD2

@@ -1,6 +1,5 @@
 import csv
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -14,13 +13,12 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
 from measure import FS, MeasureError  # noqa: E402
-from model import MODEL_SOURCES, ROOT, write_parameters  # noqa: E402
+from model import run_model  # noqa: E402
 from seeds40 import equivalent_rms  # noqa: E402
 
 LONG = 4096
 TONE_BIN = 416            # 1.015625 MHz, the tone bench's tone
 SETTLE = 200              # clocks before the record, past the high-pass transient
-AMPLITUDE = 0.2           # differential, 0.4 Vpp
 CALIBRATION_CH = 0.01     # CH_A against CH_B
 CALIBRATION_OFFSET = 1e-3  # offset_a - offset_b, volts
 PASSBAND = np.logspace(4, np.log10(5e6), 25)
@@ -46,26 +44,6 @@ def seed_figures(path, corner, figure):
     return values
 
 
-class Model:
-    def __init__(self, folder):
-        self.folder = folder
-        self.binary = os.path.join(folder, "model.vvp")
-        sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-        subprocess.run(["iverilog", "-g2012", "-o", self.binary] + sources, check=True)
-
-    def run(self, parameters, frequency, clocks):
-        params = os.path.join(self.folder, "run.params")
-        samples = os.path.join(self.folder, "run.dat")
-        write_parameters(params, parameters)
-        result = subprocess.run(["vvp", "-n", self.binary, f"+rxfe_params={params}", f"+samples={samples}",
-                                 f"+frequency={frequency}", f"+clocks={clocks}", f"+amplitude={AMPLITUDE}"],
-                                cwd=self.folder, capture_output=True, text=True)
-        if result.returncode or "fatal" in result.stdout.lower():
-            raise MeasureError(f"model run failed: {result.stdout[-300:]}")
-        data = np.loadtxt(samples, usecols=(1, 2))
-        return data[:, 0], data[:, 1]
-
-
 def mismatched(parameters, ch_fraction, offset):
     ch = 0.5 * (parameters["ch_a"] + parameters["ch_b"])
     return dict(parameters, ch_a=ch * (1 + ch_fraction / 2), ch_b=ch * (1 - ch_fraction / 2),
@@ -83,24 +61,32 @@ def sine_gain(samples_in, samples_out, frequency, count):
     return float(np.hypot(*fit_out[:2]) / np.hypot(*fit_in[:2]))
 
 
+def model_gain_db(folder, parameters, frequency):
+    """The model's gain at one frequency, past the high-pass transient."""
+    clocks = int(max(600, 3 * FS / frequency)) + 300
+    samples_in, samples_out = run_model(folder, "passband", parameters, frequency, clocks)
+    return 20 * np.log10(sine_gain(samples_in, samples_out, frequency, clocks - 300))
+
+
 def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points_csv=None):
     base = read_parameters(parameter_file)
     quiet = dict(base, noise=0.0)
     with tempfile.TemporaryDirectory() as folder:
-        model = Model(folder)
         tone = FS * TONE_BIN / LONG
 
         # MISMATCH FROM THE 40 SEEDS
         # a line grows in proportion to its mismatch, so one model run at a known size scales each seed
-        samples_in, samples_out = model.run(mismatched(quiet, CALIBRATION_CH, 0.0), tone, 256)
+        samples_in, samples_out = run_model(folder, "calibration", mismatched(quiet, CALIBRATION_CH, 0.0), tone, 256)
         spur_1 = measure.tone_figures(samples_out[128:], samples_in[128:], 13)["spur_dbc"]
-        samples_in, samples_out = model.run(mismatched(quiet, 0.0, CALIBRATION_OFFSET), tone, 256)
+        samples_in, samples_out = run_model(folder, "calibration", mismatched(quiet, 0.0, CALIBRATION_OFFSET), tone,
+                                            256)
         fs2_1 = measure.tone_figures(samples_out[128:], samples_in[128:], 13)["fs2_dbc"]
         sigma_ch = equivalent_rms(seed_figures(seeds_csv, "tt", "spur_dbc"), spur_1, CALIBRATION_CH)
         sigma_offset = equivalent_rms(seed_figures(seeds_csv, "tt", "fs2_dbc"), fs2_1, CALIBRATION_OFFSET)
 
         # LONG SPECTRUM
-        samples_in, samples_out = model.run(mismatched(base, sigma_ch, sigma_offset), tone, LONG + SETTLE)
+        samples_in, samples_out = run_model(folder, "long", mismatched(base, sigma_ch, sigma_offset), tone,
+                                            LONG + SETTLE)
         record = samples_out[SETTLE:]
         figures = measure.tone_figures(record, samples_in[SETTLE:], TONE_BIN)
         spectrum = measure.line_amplitudes(record)
@@ -109,11 +95,7 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
         noise_rms = float(np.sqrt(np.sum(spectrum[noise_bins] ** 2) / 2))
 
         # PASSBAND
-        gains = []
-        for frequency in PASSBAND:
-            clocks = int(max(600, 3 * FS / frequency)) + 300
-            samples_in, samples_out = model.run(quiet, frequency, clocks)
-            gains.append(20 * np.log10(sine_gain(samples_in, samples_out, frequency, clocks - 300)))
+        gains = [model_gain_db(folder, quiet, frequency) for frequency in PASSBAND]
         ideal = [20 * np.log10(abs(measure.chain_response(np.exp(2j * np.pi * f / FS), base["ch_a"], base["ci"],
                                                            base["cf"], base["cd1"]))) for f in PASSBAND]
         points = []
@@ -121,10 +103,7 @@ def main(parameter_file, seeds_csv, run_name, spectrum_png, passband_png, points
             with open(points_csv) as handle:
                 rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))][1:]
             for frequency, gain in ((float(row[0]), float(row[1])) for row in rows):
-                clocks = int(max(600, 3 * FS / frequency)) + 300
-                samples_in, samples_out = model.run(quiet, frequency, clocks)
-                points.append((frequency, gain, 20 * np.log10(sine_gain(samples_in, samples_out, frequency,
-                                                                         clocks - 300))))
+                points.append((frequency, gain, model_gain_db(folder, quiet, frequency)))
 
     print(f"spur_1pct_dbc = {spur_1:.2f}")
     print(f"fs2_1mv_dbc = {fs2_1:.2f}")

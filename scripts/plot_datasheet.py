@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import measure  # noqa: E402
 from measure import FS, MeasureError  # noqa: E402
+from seeds40 import read_figures  # noqa: E402
 
 FIRST_EDGE = 50.5e-9  # rig.inc: first rising clk edge
 STEP_TIME = 3e-6      # step.sp: the input step
@@ -82,10 +83,10 @@ def points(folder, csv_path, run_name):
         if not name.startswith("tt_fin_"):
             continue
         log = os.path.join(folder, name, "post.log")
-        gains = [line.split("=")[1] for line in open(log) if line.startswith("gain_db =")] if os.path.isfile(log) else []
-        if len(gains) != 1:
+        figures = read_figures(log)
+        if "gain_db" not in figures:
             raise MeasureError(f"{log}: no gain_db")
-        rows.append((float(name[len("tt_fin_"):]), float(gains[0])))
+        rows.append((float(name[len("tt_fin_"):]), figures["gain_db"]))
     if not rows:
         raise MeasureError(f"{folder}: no runs tt_fin_*")
     with open(csv_path, "w") as handle:
