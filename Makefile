@@ -13,17 +13,17 @@ signoff: rtl layout
 	@test -f signoff/pending && cat signoff/pending || true
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# main job: the tone bench at one corner (gain, spur, SFDR)
-tone:
-	signoff sim signoff/rxfe.toml tone --corner $(CORNER)
+# main job: the tone bench at one corner, nominal (gain, spur, SFDR, fs/2 line)
+tone: rtl layout
+	signoff sim signoff/rxfe.toml tone --corner $(CORNER) --samples 0 --out build/tone_$(CORNER)
 
 # switch on-resistance against level at ss_cold, with its plot
-sweep:
+sweep: layout
 	signoff sim signoff/rxfe.toml switch_sweep --corner ss_cold
 	python3 scripts/plot_sweep.py build/signoff/rxfe.sim.switch_sweep/spec/switch_sweep/ss_cold/switch_sweep.dat doc/switch_sweep.png
 
 # track response of dsh's input path at ss_cold from held samples, with its plot
-track:
+track: layout
 	signoff sim signoff/rxfe.toml track --corner ss_cold -j 1 --out build/sim_track
 	python3 scripts/plot_track.py build/sim_track/spec/track/ss_cold/track_response.dat doc/track_bandwidth.png \
 		"ss_cold, extracted dsh, signoff sim track"

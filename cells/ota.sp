@@ -10,8 +10,10 @@ xtail tail vbp vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u 
 * INPUT PAIR
 * 300 uA each at 1 uA/um, in weak inversion for gm and a low Vsg
 * minimum L: a longer channel adds more induced-gate and gate-current noise than it saves in flicker noise
-xinp fn gp tail vdd sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
-xinn fp gn tail vdd sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
+* The pair sits in its own n-well tied to tail. On vdd, the supply drove both back gates and the
+* gate-to-well capacitances, and the kit's per-device length draw split that unequally between the halves.
+xinp fn gp tail tail sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
+xinn fp gn tail tail sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 * NMOS SINKS
 * 375 uA a side at 3 uA/um: 225 uA fixed from vbn, 150 uA set by the CMFB through cmc
@@ -32,7 +34,9 @@ xpsp outp vbpc vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u p
 xpsn outn vbpc vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
 
 * WIRING
-* wire estimate
+* wire estimate; on tail, the pair's n-well to the substrate (about 40 um x 16 um at
+* 0.07 fF/um2 and 112 um of edge at 0.4 fF/um) and the tail wire
+cwtail tail vss 110f
 cwfp fp vss 30f
 cwfn fn vss 30f
 cwop outp vss 30f
