@@ -4,9 +4,7 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
-from measure import (MeasureError, cmim_farad, print_figures, read_columns, read_complex, run_dir, sample,
+from measure import (MeasureError, print_figures, read_columns, read_complex, run_dir, sample,
                      subckt_lines, tone_figures)
 from ngrun import check_log, compose
 from dsh_offset import HOLD, falling
@@ -26,9 +24,8 @@ def x_difference(t, x, p1d, p2d, after=SETTLED):
     ends_a = falling(t, p2d, level, 0.0)
     ends_b = falling(t, p1d, level, 0.0)
     if len(ends_a) < 3 or len(ends_b) < 3 or min(ends_a[-1], ends_b[-1]) < after:
-        raise MeasureError(f"{len(ends_a)} and {len(ends_b)} drive ends, the last at "
-                           f"{min(ends_a[-1:].tolist() + ends_b[-1:].tolist() or [0]):.3g} s; three of each "
-                           f"and one after {after:.2g} s needed")
+        raise MeasureError(f"{len(ends_a)} and {len(ends_b)} drive ends; three of each and one after "
+                           f"{after:.2g} s needed")
     levels_a = sample(t, x, ends_a[-2:] + HOLD)
     levels_b = sample(t, x, ends_b[-2:] + HOLD)
     return levels_a[1] - levels_b[1], levels_a[0] - levels_b[0]
