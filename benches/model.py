@@ -10,7 +10,6 @@ from measure import (MeasureError, _mean_of, _number, compare_held, phase_margin
                      read_complex, run_dir, sample, sample_times, subckt_capacitors, subckt_lines, tone_figures)
 from ngrun import ROOT, run, run_settled_then_held
 from loop import loop_gains
-from dsh_offset import COLUMNS, ab_offset
 from track import REST_FREQUENCY, rest_path
 
 FIRST_EDGE = 50.5e-9  # rig.inc and model_tb.sv: first rising clk edge
@@ -184,12 +183,9 @@ def main():
     clock_log = run("clkgen.sp", "clkgen.sp", folder)
     clock = clock_parameters(meas_values(clock_log, ["tclk", "off1d", "skew_ps", "r1", "r2"]))
 
-    run("dsh_offset.sp", "dsh_offset.sp", folder)
-    columns = read_columns(os.path.join(folder, "dsh_offset.dat"), COLUMNS)
-    offset = ab_offset(columns["xp"][0], columns["xp"][1] - columns["xn"][1], columns["p1d"][1], columns["p2d"][1])
-
-    parameters.update({"a0": ota["a0"], "tau_ota": ota["tau_ota"],
-                       "offset_a": offset / 2, "offset_b": -offset / 2, "temperature": temperature,
+    # The paths' offsets are left at zero: they make only lines at DC and fs/2, which the gain at
+    # 1 MHz does not see. The model_paths bench takes them from seeded runs.
+    parameters.update({"a0": ota["a0"], "tau_ota": ota["tau_ota"], "temperature": temperature,
                        "vcmo": vcmo, "noise": 1.0, "seed": seed})
     parameters.update(clock)
 
@@ -197,8 +193,6 @@ def main():
     model_in, model_out = run_model(folder, "model_agreement", parameters, AGREEMENT["frequency"],
                                     AGREEMENT["clocks"])
     model = tone_figures(window(model_out, AGREEMENT), window(model_in, AGREEMENT), AGREEMENT["bin"])
-    tone_in, tone_out = run_model(folder, "model_tone", parameters, TONE["frequency"], TONE["clocks"])
-    tone = tone_figures(window(tone_out, TONE), window(tone_in, TONE), TONE["bin"])
 
     run("model_chain.cir", "model_chain.sp", folder, minutes=40)
     chain = read_columns(os.path.join(folder, "model_chain.dat"), ["outp", "outn", "inp", "inn"])
@@ -212,8 +206,6 @@ def main():
         "gain_delta_db": model["gain_db"] - transistors["gain_db"],
         "model_gain_db": model["gain_db"],
         "chain_gain_db": transistors["gain_db"],
-        "spur_dbc": tone["spur_dbc"],
-        "sfdr_db": tone["sfdr_db"],
         "cap_scale": cap_scale,
         "tau_a_ns": parameters["tau_a"] * 1e9,
         "tau_b_ns": parameters["tau_b"] * 1e9,
@@ -229,7 +221,6 @@ def main():
         "skew_ps": (parameters["t_sample_a"] - parameters["t_sample_b"]) * 1e12,
         "t_sample_a_ns": parameters["t_sample_a"] * 1e9,
         "t_gap_ns": parameters["t_gap"] * 1e9,
-        "ab_offset_uv": offset * 1e6,
         "held_delta_mv": worst,
         "damping_offset_mv": settled["goffset"] * 1e3,
     })

@@ -132,6 +132,11 @@ def draws(log):
     return {name: float(value) for name, value in found}
 
 
+def same_draws(first, second):
+    if not first or first != second:
+        raise MeasureError(f"the rest and offset decks drew different mismatch for the dsh: {first} against {second}")
+
+
 def run_checked(body, name, folder, netlist, params=None):
     """Run a deck that prints the dsh's draws, and return its log and those draws."""
     deck = compose(body, name, folder, params)
@@ -164,9 +169,7 @@ def main():
     # OFFSET AND SAMPLING INSTANTS
     offset_log, offset_draws = run_checked("model_offset.cir", "model_offset.sp", folder, netlist,
                                            {"ci_um": cmim_side_um(caps["ci"])})
-    if rest_draws != offset_draws:
-        raise MeasureError(f"the rest and offset decks drew different mismatch for the dsh: "
-                           f"{rest_draws} against {offset_draws}")
+    same_draws(rest_draws, offset_draws)
     columns = read_columns(os.path.join(folder, "model_offset.dat"), ["xp", "xn", "p1d", "p2d"])
     t = columns["xp"][0]
     difference, earlier = x_difference(t, columns["xp"][1] - columns["xn"][1], columns["p1d"][1],
