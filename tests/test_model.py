@@ -12,6 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 import model  # noqa: E402
+import model_paths  # noqa: E402
+import track  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CH, CI, CF, CD = 4.0e-12, 1.785e-12, 1.47e-12, 0.105e-12
@@ -63,7 +65,7 @@ def reference_run(data, parameters, amplitude=0.2, frequency=1e6):
     out = [0.0]
     for k in range(len(data) - 1):
         if track[k] in (0, 1):
-            held[track[k]] = v[k]
+            held[track[k]] = v[k] + (p["offset_a"] if track[k] == 1 else p["offset_b"])
         path_a_tracks = track[k + 1] == 1
         drive = 0 if path_a_tracks else 1
         cd = p["cd1"] if path_a_tracks else p["cd2"]
@@ -113,6 +115,14 @@ def test_ch_mismatch_image_is_the_charge_equations(binary, tmp_path, ch_a, ch_b)
     reference = measure.tone_figures(reference_run(data, parameters, frequency=1.015625e6)[128:], data[128:, 1], 13)
     assert spur == pytest.approx(reference["spur_dbc"], abs=0.2)
     assert 50 < spur < 75
+
+
+def test_path_offsets_follow_the_charge_equations(binary, tmp_path):
+    parameters = dict(IDEAL, offset_a=300e-6, offset_b=-100e-6, ch_a=CH * 1.002)
+    data = samples_of(binary, tmp_path, parameters, "+clocks=120")
+    assert np.max(np.abs(data[:, 2] - reference_run(data, parameters))) < 1e-6
+    swapped = samples_of(binary, tmp_path, dict(parameters, offset_a=-100e-6, offset_b=300e-6), "+clocks=120")
+    assert np.max(np.abs(swapped[:, 2] - data[:, 2])) > 1e-4
 
 
 def test_finite_gain_parasitics_and_settling_follow_the_charge_equations(binary, tmp_path):
@@ -240,3 +250,143 @@ def test_input_common_mode_outside_the_switches_range_warns(binary, tmp_path):
     result = subprocess.run(["vvp", "-n", binary, f"+rxfe_params={params}", f"+samples={tmp_path / 's.dat'}",
                              "+clocks=10", "+vcms=0.5"], capture_output=True, text=True)
     assert "input common mode 0.500 V" in result.stdout
+
+
+# SEEDED PATH PARAMETERS
+
+def alternate_drives(offset_a, offset_b, ch_a, ch_b, ci, level=0.2, count=60):
+    """X after each path's drive with a DC input, path A first, from a start at zero."""
+    x = 0.0
+    after = {}
+    for k in range(count):
+        path, ch, offset = ("a", ch_a, offset_a) if k % 2 == 0 else ("b", ch_b, offset_b)
+        x = (ch * (level + offset) + ci * x) / (ch + ci)
+        after[path] = x
+    return after["a"] - after["b"]
+
+
+def test_x_offset_of_equal_paths_is_ch_over_ch_and_two_ci():
+    assert model_paths.offset_on_ch(1e-4, CH, CH, CI) == pytest.approx(1e-4 * (CH + 2 * CI) / CH, rel=1e-12)
+    assert (CH + 2 * CI) / CH == pytest.approx(1.8925, abs=1e-4)
+    assert model_paths.offset_on_ch(-1e-4, CH, CH, CI) < 0
+
+
+@pytest.mark.parametrize("offset_a, offset_b, ch_a, ch_b", [(250e-6, 50e-6, CH * 1.003, CH),
+                                                             (50e-6, 250e-6, CH, CH * 1.003),
+                                                             (-120e-6, 80e-6, CH * 0.99, CH * 1.01)])
+def test_x_offset_converts_back_to_the_offset_on_ch(offset_a, offset_b, ch_a, ch_b):
+    difference = alternate_drives(offset_a, offset_b, ch_a, ch_b, CI)
+    assert model_paths.offset_on_ch(difference, ch_a, ch_b, CI) == pytest.approx(offset_a - offset_b, rel=1e-9)
+    assert abs(difference) < 0.6 * abs(offset_a - offset_b)
+
+
+def test_offset_conversion_refuses_a_missing_capacitor():
+    with pytest.raises(MeasureError):
+        model_paths.offset_on_ch(1e-4, CH, 0.0, CI)
+
+
+def drive_waveforms(level_a, level_b, clocks=9, step=0.1e-9):
+    """p1d, p2d and X of alternating drives: path B drives while p1d is high, path A while p2d is,
+    and X holds each path's level after its drive."""
+    t = np.arange(0, clocks * 100e-9, step)
+    phase = (t // 100e-9).astype(int)
+    within = t % 100e-9
+    high = (within > 3e-9) & (within < 95e-9)
+    p1d = np.where(high & (phase % 2 == 0), 1.2, 0.0)
+    p2d = np.where(high & (phase % 2 == 1), 1.2, 0.0)
+    return t, np.where(phase % 2 == 1, level_a, level_b), p1d, p2d
+
+
+@pytest.mark.parametrize("level_a, level_b", [(0.2003, 0.2001), (0.2001, 0.2003)])
+def test_x_difference_is_path_a_less_path_b(level_a, level_b):
+    t, x, p1d, p2d = drive_waveforms(level_a, level_b)
+    difference, earlier = model_paths.x_difference(t, x, p1d, p2d, after=0.6e-6)
+    assert difference == pytest.approx(level_a - level_b, abs=1e-9)
+    assert earlier == pytest.approx(level_a - level_b, abs=1e-9)
+
+
+def test_x_difference_fails_on_a_short_record():
+    t, x, p1d, p2d = drive_waveforms(0.2003, 0.2001, clocks=5)
+    with pytest.raises(MeasureError):
+        model_paths.x_difference(t, x, p1d, p2d, after=0.6e-6)
+
+
+def write_complex(path, columns):
+    """An ngspice wrdata file of complex vectors at 1 and 10 MHz, each scaled as 1/f above 1 MHz."""
+    with open(path, "w") as handle:
+        for frequency in (1e6, 1e7):
+            fields = []
+            for value in columns:
+                value = value.real + 1j * value.imag * 1e6 / frequency
+                fields += [f"{frequency:.10e}", f"{value.real:.10e}", f"{value.imag:.10e}"]
+            handle.write(" ".join(fields) + "\n")
+
+
+def write_rest_runs(folder, resistance, sharing, scale=1.02):
+    """The rest deck's four files for each path's track resistance and sharing capacitance."""
+    omega = 2 * math.pi * track.REST_FREQUENCY
+    reference = 1 / (1j * omega * scale * measure.cmim_farad(track.REFERENCE_UM, track.REFERENCE_UM))
+    across = {path: 1 / (1 / resistance[path] + 1j * omega * 4.4e-12) for path in "ab"}
+    into_x = {path: 1500 + 1 / (1j * omega * sharing[path]) for path in "ab"}
+    idle = 1.15 + 0.0j
+    write_complex(folder / "model_rest_a.dat", [across["a"], idle, idle, reference])
+    write_complex(folder / "model_rest_b.dat", [idle, across["b"], idle, reference])
+    write_complex(folder / "model_share_a.dat", [idle, idle, into_x["a"], reference])
+    write_complex(folder / "model_share_b.dat", [idle, idle, into_x["b"], reference])
+
+
+CAPS = {"ch_a": CH, "ch_b": CH, "ci": CI, "cf": CF, "cd1": CD, "cd2": CD, "cx": 20e-15, "cg": 15e-15}
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_rest_runs_give_each_paths_ch_and_tau(tmp_path, first, second):
+    resistance = {first: 80.0, second: 70.0}
+    sharing = {first: 4.4e-12 * 1.004, second: 4.4e-12}
+    write_rest_runs(tmp_path, resistance, sharing)
+    paths = model_paths.rest_paths(str(tmp_path))
+    assert paths[first]["resistance"] == pytest.approx(80.0, rel=1e-6)
+    assert paths[second]["sharing"] == pytest.approx(4.4e-12, rel=1e-6)
+    assert paths["a"]["scale"] == pytest.approx(1.02, rel=1e-6)
+    parameters = model_paths.path_parameters(CAPS, paths)
+    assert parameters[f"ch_{first}"] / parameters[f"ch_{second}"] == pytest.approx(1.004, rel=1e-6)
+    assert 0.5 * (parameters["ch_a"] + parameters["ch_b"]) == pytest.approx(CH * 1.02, rel=1e-6)
+    assert parameters[f"tau_{first}"] == pytest.approx(80.0 * parameters[f"ch_{first}"], rel=1e-6)
+    assert parameters["ci"] == pytest.approx(CI * 1.02) and parameters["cx"] == pytest.approx(20e-15)
+
+
+def test_rest_runs_fail_when_missing_or_garbled(tmp_path):
+    write_rest_runs(tmp_path, {"a": 80.0, "b": 70.0}, {"a": 4.4e-12, "b": 4.4e-12})
+    (tmp_path / "model_share_b.dat").unlink()
+    with pytest.raises(MeasureError):
+        model_paths.rest_paths(str(tmp_path))
+    write_rest_runs(tmp_path, {"a": 80.0, "b": 70.0}, {"a": 4.4e-12, "b": 4.4e-12})
+    (tmp_path / "model_rest_b.dat").write_text("1e6 73.5 -0.15 x\n")
+    with pytest.raises(MeasureError):
+        model_paths.rest_paths(str(tmp_path))
+
+
+def test_sharing_capacitance_needs_a_capacitive_impedance():
+    omega = 2 * math.pi * track.REST_FREQUENCY
+    assert model_paths.sharing_capacitance(1000 + 1 / (1j * omega * 4.4e-12)) == pytest.approx(4.4e-12)
+    with pytest.raises(MeasureError):
+        model_paths.sharing_capacitance(1000 + 1j * omega * 1e-6)
+
+
+def test_cmim_side_inverts_the_capacitance():
+    assert model_paths.cmim_side_um(measure.cmim_farad(34.55, 34.55)) == pytest.approx(34.55, rel=1e-9)
+
+
+def test_draws_read_and_compared(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("No. of Data Rows : 2\n@c.xdut.x0.c1[scale] = 9.9892743154e-01\n"
+                   "@c.xdut.x401.c1[scale] = 1.0003506496e+00\n")
+    draws = model_paths.draws(str(log))
+    assert draws == {"x0": 0.99892743154, "x401": 1.0003506496}
+    model_paths.same_draws(draws, dict(draws))
+    with pytest.raises(MeasureError):
+        model_paths.same_draws(draws, dict(draws, x401=1.0))
+    log.write_text("No. of Data Rows : 2\n")
+    with pytest.raises(MeasureError):
+        model_paths.draws(str(log))
+    with pytest.raises(MeasureError):
+        model_paths.draws(str(tmp_path / "none.log"))
