@@ -40,36 +40,122 @@ The OTA's own noise is not in the model. The noise row comes from the noise benc
 
 ## Parameters
 
-The model bench (`benches/model.py`, a command bench) takes every parameter from the netlist
-and from block runs at the same corner, writes them as `name value` lines, and runs the
-model in Icarus with `+rxfe_params=FILE`.
+Two command benches take the parameters from the netlist and from block runs at the same
+corner, write them as `name value` lines, and run the model in Icarus with
+`+rxfe_params=FILE`.
 
-| parameter | from |
-|---|---|
-| ch_a, ch_b | the dsh cell's cap_cmim units in the netlist, each path's two sides averaged |
-| ci, cf, cd1, cd2 | the hpnet cell's cap_cmim units |
-| (all of these) | times the corner's cap_cmim against its drawn size, from a reference cap_cmim at rest |
-| cx, cg | hpnet's wire estimates at X and at the virtual ground |
-| a0 | loop gain at 10 kHz of the held phase state (the loop bench's deck) over the feedback factor that the capacitors give |
-| tau_ota | 1 / (2 pi f_u) of the same loop |
-| tau_a, tau_b | (Rs + R_TG + R_bottom) CH of each path held at rest in its track state at 0.2 V (`benches/model_switch.cir`) |
-| t_sample_a | where p1d turns path A's bottom-plate switch off after the clk edge (the clkgen deck) |
-| t_sample_b | t_sample_a less the clkgen deck's skew |
-| t_gap | from the clk edge to the first top-plate phase rising (the clkgen deck) |
-| offset_a, offset_b | half the A/B difference at X of the dsh offset deck, with opposite signs |
-| vcmo, temperature | the settled transient and the corner |
+- The agreement bench (`model`, `benches/model.py`) runs without mismatch and compares the
+  model's passband gain with the transistor chain (row model_agreement).
+- The path bench (`model_paths`, `benches/model_paths.py`) runs on the spur row's four
+  mismatch seeds at each corner. It takes each path's CH, tau and offset and the sampling
+  instants from two short decks with the sample's seed, and prints the model's spur at the
+  tone bench's input (row model_spur).
+
+| parameter | agreement bench | path bench |
+|---|---|---|
+| ch_a, ch_b | the dsh cell's cap_cmim units in the netlist, each path's two sides averaged | the mean drawn CH times each path's capacitance as it drives X over the mean of the two paths (`benches/model_rest.cir`) |
+| ci, cf, cd1, cd2 | the hpnet cell's cap_cmim units | the same |
+| (capacitors) | times the corner's cap_cmim against its drawn size, from a reference cap_cmim at rest | the same, with the sample's draw |
+| cx, cg | hpnet's wire estimates at X and at the virtual ground | the same |
+| a0 | loop gain at 10 kHz of the held phase state (the loop bench's deck) over the feedback factor that the capacitors give | 99.2, the agreement bench's value at tt |
+| tau_ota | 1 / (2 pi f_u) of the same loop | 1.47 ns, the same run's value at tt |
+| tau_a, tau_b | (Rs + R_TG + R_bottom) CH of each path held at rest in its track state at 0.2 V (`benches/model_switch.cir`, one dsh for each path) | the same product for each path of one dsh (`benches/model_rest.cir`) |
+| t_sample_a | where p1d turns path A's bottom-plate switch off after the clk edge (the clkgen deck) | the same crossing in `benches/model_offset.cir` |
+| t_sample_b | t_sample_a less the clkgen deck's skew | t_sample_a less that deck's skew |
+| t_gap | from the clk edge to the first top-plate phase rising (the clkgen deck) | the same crossing in `benches/model_offset.cir` |
+| offset_a, offset_b | zero | half the A/B offset on CH, with opposite signs, converted from the difference at X (below) |
+| vcmo, temperature | the settled transient and the corner | 0.71 V and the corner |
+
+The OTA's gain and time constant are not moved by mismatch and come from the 80-clock settled
+transient and the held loop deck, which the path bench does not run. It takes the tt values
+of the agreement bench at every corner. The settled 1.47 ns time constant against a 98 ns
+phase leaves no residue, and a0 sets a gain common to both paths, so neither reaches the
+spur. The agreement bench leaves the offsets at zero because they only add lines at DC and
+at fs/2, which the gain at 1 MHz does not see.
 
 The track bench checks the model's way of taking the switch time constant against the time
 constant fitted to the held response at ss_cold: 0.380 ns against 0.411 ns, -7.5 %, within
 the project row model_switch_tau of 25 % (`doc/design.md`, track bandwidth).
 
+## Path bench
+
+Both decks hold the same circuit ahead of the dsh (the kit flop, clkgen and their sources) in
+the same order, so that the kit's fixed-seed draws give the dsh the same mismatch in both.
+Each deck prints the mismatch scale of the dsh's first and last cap_cmim, and the bench fails
+when the two decks disagree.
+
+- `benches/model_rest.cir` holds the dsh at rest in four AC runs at 1 MHz, path A tracking
+  while path B drives X and then the other way round. A current across the tracking path's
+  CH gives its Rs + R_TG + R_bottom. A current into X, which has 1 Gohm to 0.2 V and no CI,
+  sees the driving path's CH with its top plate's parasitics in series with its X and return
+  switches, and gives the capacitance that shares charge with CI (4.38 pF at tt). One probe
+  is on in each run. The capacitance across CH in the track state is not used, because it
+  also holds the bottom plate's parasitics, which are held at vcms whenever the path drives X.
+  It read 0.28 to 1.13 % between the paths at tt, where the capacitance into X reads 0.04 %
+  (`doc/notes/model-paths.md`).
+- `benches/model_offset.cir` is the dsh offset deck's circuit (0.2 V differential DC input,
+  CI to a fixed virtual ground, sized here from hpnet's CI in the netlist) run for 0.86 us at
+  a 0.2 ns maximum step. D is the differential X after path A's last drive less that after
+  path B's. The deck also reads the sampling instants and the gap at the clk edge after
+  399 ns.
+
+The model adds each path's offset to the voltage on its CH, while the deck measures D at X
+after charge sharing. With a DC input the paths drive X in turn,
+
+    x_A = a_A v_A + b_A x_B,  x_B = a_B v_B + b_B x_A,  a_k = CH_k / (CH_k + CI),  b_k = CI / (CH_k + CI)
+
+so D = x_A - x_B = a_A a_B (v_A - v_B) / (1 - b_A b_B), which is CH / (CH + 2 CI) = 0.528
+of the offset on CH for equal paths (5.5 dB). The bench divides D by this factor with the
+model's own CH of each path and CI, so the model leaves D at X before its wire estimate at X.
+At tt seeds 1 to 4 the short deck reads D = -201.0, -102.3, -71.8 and -171.7 uV, where the
+dsh offset deck (1.25 us at 20 ps) reads 201, 102, 73 and 173 uV. Between its last two pairs
+of drives D still moves by 0.4 to 6.0 uV (x_offset_drift_uv), at most 8 % of D (ss_hot
+sample 3). At tt seed 1 the long deck settles to -200.3 uV, 3.2 uV beyond the pair before the
+last and 0.3 uV beyond the last.
+
+Run: `signoff sim signoff/rxfe.toml model_paths --corner tt,ss_cold,ss_hot,ff_hot --samples 4
+-j 2 --out build/model_paths` (model, with the extracted dsh and the other blocks schematic in
+the decks). 16 runs took 187 s of wall time and 362 CPU seconds, about 23 CPU seconds a run.
+
+| corner | sample | spur (dBc) | fs/2 line (dBc) | D at X (uV) | offset on CH (uV) | CH A/B (%) | skew (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 89.8 | 65.6 | -201.0 | -380.3 | 0.018 | -3.8 |
+| tt | 2 | 94.7 | 71.1 | -102.3 | -193.5 | -0.038 | 4.1 |
+| tt | 3 | 79.8 | 72.3 | -71.8 | -135.8 | 0.035 | 0.7 |
+| tt | 4 | 89.3 | 66.2 | -171.7 | -324.9 | 0.020 | 5.2 |
+| ss_cold | 1 | 91.1 | 71.3 | -109.4 | -207.0 | 0.018 | -1.9 |
+| ss_cold | 2 | 93.6 | 74.6 | -69.2 | -131.0 | -0.039 | 2.9 |
+| ss_cold | 3 | 80.5 | 77.2 | -37.1 | -70.2 | 0.035 | 4.0 |
+| ss_cold | 4 | 90.9 | 70.7 | -102.1 | -193.1 | 0.020 | 4.7 |
+| ss_hot | 1 | 89.9 | 70.7 | -119.9 | -226.9 | 0.006 | -4.5 |
+| ss_hot | 2 | 94.1 | 75.1 | -66.0 | -124.8 | -0.040 | 4.1 |
+| ss_hot | 3 | 79.3 | 76.3 | -39.1 | -73.9 | 0.042 | -0.6 |
+| ss_hot | 4 | 89.8 | 70.1 | -108.8 | -205.9 | 0.020 | 10.9 |
+| ff_hot | 1 | 88.3 | 62.2 | -294.6 | -557.4 | 0.022 | -4.0 |
+| ff_hot | 2 | 93.9 | 69.6 | -122.4 | -231.6 | -0.039 | 6.4 |
+| ff_hot | 3 | 78.8 | 69.7 | -99.8 | -188.9 | 0.035 | -0.3 |
+| ff_hot | 4 | 87.9 | 62.6 | -262.2 | -496.1 | 0.020 | 6.1 |
+
+The row model_spur is 55 dBc in every sample. The spur at fs/2 - fin stays at 78.8 dBc or
+above, set by the CH and tau differences and the skew, while the offsets appear in the fs/2
+line (62.2 to 77.2 dBc), which no row of the model judges. The A/B offsets here are those
+of today's dsh, before its bottom plates are released across the pair.
+
+The planted fault `tests/faults/hpnet_cd2_unit.patch` draws CD2 with the 250 fF unit of CH.
+The path bench then reads cd2 = 250 fF and the model's spur falls to 32.27 to 32.29 dBc in
+the four samples at tt, which the row catches. Run on a copy with the patch applied:
+`signoff sim signoff/rxfe.toml model_paths --corner tt --samples 4 -j 1` (4 runs, 92 CPU
+seconds). The other corners were not run with the fault.
+
 ## Agreement with the transistors
 
-The bench runs the model and the chain (extracted dsh, the other blocks schematic, ctrl
-co-simulated) with 1.000 MHz at 0.4 Vpp differential for 160 clocks, and compares the gains
-over the last 100 clocks. Run: `signoff sim signoff/rxfe.toml model --corner
-tt,ss_cold,ss_hot,ff_hot` (run G of the datasheet). The model's spur is set by its kT/C noise,
-since the nominal paths differ only by the clkgen deck's skew of about 1 ps.
+The agreement bench runs the model and the chain (extracted dsh, the other blocks schematic,
+ctrl co-simulated) with 1.000 MHz at 0.4 Vpp differential for 160 clocks, and compares the
+gains over the last 100 clocks. Run: `signoff sim signoff/rxfe.toml model --corner
+tt,ss_cold,ss_hot,ff_hot` (run G of the datasheet), about 10 CPU minutes a corner. The model
+spur column is from that run, before the spur moved to the path bench. It is set by the
+model's kT/C noise, since the nominal paths differ only by the clkgen deck's skew of about
+1 ps.
 
 | corner | model (dB) | transistors (dB) | difference (dB) | loop gain | tau_ota (ns) | tau_a (ns) | model spur (dBc) |
 |---|---|---|---|---|---|---|---|
@@ -78,15 +164,13 @@ since the nominal paths differ only by the clkgen deck's skew of about 1 ps.
 | ss_hot | 0.157 | 0.226 | -0.069 | 47.1 | 1.68 | 0.391 | 82.9 |
 | ff_hot | 0.159 | 0.268 | -0.109 | 48.2 | 1.69 | 0.258 | 82.1 |
 
+MODEL_TT_LINE
+
 The row is -0.2 to 0.2 dB. The model reads 0.07 to 0.11 dB low at every corner. The
 parasitic capacitance on the hold capacitors' plates (the switches' junctions, not in the
 netlist's capacitor list) samples with CH and is the likely cause: the track bench measures
 4.36 pF across CH at tt against 4.00 pF drawn, and 9 % more CH raises the ideal gain at
-1 MHz by about 0.09 dB (`doc/notes/model-bench.md`). The model's spur at the tone bench's input, with the
-corner's parameters and its own noise, is judged by the project row model_spur (55 dBc). The
-planted fault `tests/faults/hpnet_cd2_unit.patch` draws CD2 with the 250 fF unit of CH: the
-bench then reads cd2 = 250 fF and the model's spur falls to 32.3 dBc at tt, which the row
-catches (a copy with the patch applied, `signoff sim signoff/rxfe.toml model --corner tt`).
+1 MHz by about 0.09 dB (`doc/notes/model-bench.md`).
 
 ## Known answers
 
@@ -97,12 +181,25 @@ independently in Python:
   and each output sample is the equations' within 1 uV;
 - a step decays at the corner that CF and CD set, within 0.5 %;
 - 1 % more CH in either path gives the image that the equations give, within 0.2 dB;
+- unequal offsets on the two paths' CH follow the equations sample by sample, and swapping
+  them changes the output;
 - finite gain, wire capacitance, incomplete settling and unequal CD follow the three-node
   equations sample by sample;
 - the kT/C noise of a long record is that of the same sources in Python, within 8 %;
 - an unknown parameter, a negative capacitor and an unreadable parameter file stop the model,
   an input that is not a number stops it, and an input common mode outside 0.1 to 0.3 V at a
   sampling instant gives one warning.
+
+The path bench's own reading has known answers of its own, in the same file:
+
+- D from alternating drives in Python, with unequal CH and offsets in both orders, converts
+  back to the offset on CH within 1e-9, and equal paths give (CH + 2 CI) / CH = 1.8925;
+- synthetic rest-deck files with unequal paths in both orders give each path's resistance,
+  sharing capacitance, CH ratio and tau within 1e-6;
+- synthetic drive waveforms give D as path A less path B in both orders;
+- a missing or garbled rest file, a record too short to settle, an impedance at X that is not
+  capacitive, a zero capacitor, a log without the printed draws and two decks with different
+  draws all fail.
 
 ## Logic bench
 
