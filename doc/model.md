@@ -57,7 +57,7 @@ corner, write them as `name value` lines, and run the model in Icarus with
 | ci, cf, cd1, cd2 | the hpnet cell's cap_cmim units | the same |
 | (capacitors) | times the corner's cap_cmim against its drawn size, from a reference cap_cmim at rest | the same, with the sample's draw |
 | cx, cg | hpnet's wire estimates at X and at the virtual ground | the same |
-| a0 | loop gain at 10 kHz of the held phase state (the loop bench's deck) over the feedback factor that the capacitors give | 99.2, the agreement bench's value at tt |
+| a0 | loop gain at 10 kHz of the held phase state (the loop bench's deck) over the feedback factor that the capacitors give | 99.2, the loop gain of 55.3 that the agreement bench reads at tt over the feedback factor 0.557 |
 | tau_ota | 1 / (2 pi f_u) of the same loop | 1.47 ns, the same run's value at tt |
 | tau_a, tau_b | (Rs + R_TG + R_bottom) CH of each path held at rest in its track state at 0.2 V (`benches/model_switch.cir`, one dsh for each path) | the same product for each path of one dsh (`benches/model_rest.cir`) |
 | t_sample_a | where p1d turns path A's bottom-plate switch off after the clk edge (the clkgen deck) | the same crossing in `benches/model_offset.cir` |
@@ -164,7 +164,10 @@ model's kT/C noise, since the nominal paths differ only by the clkgen deck's ske
 | ss_hot | 0.157 | 0.226 | -0.069 | 47.1 | 1.68 | 0.391 | 82.9 |
 | ff_hot | 0.159 | 0.268 | -0.109 | 48.2 | 1.69 | 0.258 | 82.1 |
 
-MODEL_TT_LINE
+After the split the agreement bench was run again at tt alone (`signoff sim signoff/rxfe.toml
+model --corner tt -j 1 --out build/model_tt`, 595 s of wall time and 595 CPU seconds): model
+0.186 dB, difference -0.081 dB, as before. The other three corners were not run again, because
+the bench's gain is computed as before and only the offset deck and the tone run left it.
 
 The row is -0.2 to 0.2 dB. The model reads 0.07 to 0.11 dB low at every corner. The
 parasitic capacitance on the hold capacitors' plates (the switches' junctions, not in the

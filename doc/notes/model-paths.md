@@ -13,7 +13,7 @@ Fix: the size is written as `w={ci_um*1e-6}`. The bench now reads -201.0 uV at t
 The first path bench took each path's CH from the capacitance across its plates in the track
 state, as the agreement bench takes tau. Under mismatch that read 0.28 to 1.13 % between the
 paths at tt, always with path A larger, and put the model's spur at 61.1 to 74.0 dBc where
-the extracted chain reads about 79 dBc on the same seeds.
+the extracted chain's tone bench reads 78.5 dBc at worst on its own four seeds.
 
 Cause: a current across CH at rest also charges the bottom plate's parasitics through the
 input source and the top plate's through the bottom switch, so both count as CH. The bottom
