@@ -6,6 +6,7 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 FS = 10e6
+LOBE = 4  # bins between lines that blackman_harris keeps apart
 
 
 class MeasureError(Exception):
@@ -142,6 +143,8 @@ def worst_bin_rejection(output, supply, bins):
     supply = np.asarray(supply, dtype=float)
     if len(output) != len(supply) or len(output) < 16:
         raise MeasureError("records differ in length or are too short")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(supply))):
+        raise MeasureError("a record holds a value that is not finite")
     out_spectrum = np.abs(np.fft.rfft(output))
     supply_spectrum = np.abs(np.fft.rfft(supply))
     results = {}
@@ -150,6 +153,26 @@ def worst_bin_rejection(output, supply, bins):
             raise MeasureError(f"no supply tone in bin {supply_bin}")
         results[name] = 20 * math.log10(supply_spectrum[supply_bin] / max(out_spectrum[out_bin], 1e-30))
     return min(results.values()), results
+
+
+def rejection_bins(count, line, fs=FS):
+    """Bins of a supply line and of its image about fs/2 in a record of `count` clocks, for
+    worst_bin_rejection. The line must be coherent with the record, and every lobe of the
+    tapered record (DC, the line, its harmonics, the image and fs/2) at least LOBE bins apart."""
+    exact = line * count / fs
+    if count < 16 or count % 2 or abs(exact - round(exact)) > 1e-6:
+        raise MeasureError(f"{line} Hz is not a whole bin of a record of {count} clocks")
+    line_bin = int(round(exact))
+    if line_bin < LOBE or count // 2 - 2 * line_bin < LOBE:
+        raise MeasureError(f"{line} Hz lies within {LOBE} bins of DC, fs/2 or its image in {count} clocks")
+    return [("tone", line_bin, line_bin), ("image", count // 2 - line_bin, line_bin)]
+
+
+def blackman_harris(count):
+    """Four-term Blackman-Harris taper, periodic, for a record that starts while a slow
+    transient still decays. A whole-bin line spreads over the three bins on each side."""
+    x = 2 * np.pi * np.arange(count) / count
+    return 0.35875 - 0.48829 * np.cos(x) + 0.14128 * np.cos(2 * x) - 0.01168 * np.cos(3 * x)
 
 
 # STEP AND SETTLING

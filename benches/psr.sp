@@ -1,4 +1,4 @@
-* psr: 20 mV, 1 MHz on the supply, no input tone, 160 clocks
+* psr: 20 mV, 1 MHz on the supply, no input tone, 60 clocks
 .include $ROOT/cells/rxfe.sp
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/ctrl_cosim.inc
@@ -12,7 +12,8 @@ vinn sinn 0 0.2
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd)
-tran 1n 16.06u
+tran 1n 6.06u 0 4n
+rusage trantime traniter tranpoints
 write probes.raw
 wrdata psr.dat v(outp) v(outn) v(vdd)
 .endc

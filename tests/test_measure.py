@@ -84,6 +84,57 @@ def test_rejection_is_the_worst_bin_in_either_order():
     assert parts_second["tone"] == pytest.approx(60.0, abs=1e-6)
 
 
+def test_rejection_bins_follow_the_record():
+    assert measure.rejection_bins(100, 1e6) == [("tone", 10, 10), ("image", 40, 10)]
+    assert measure.rejection_bins(40, 1e6) == [("tone", 4, 4), ("image", 16, 4)]
+    for count, line in ((30, 1e6), (45, 1e6), (25, 1e6), (40, 3e6), (40, 1.05e6)):
+        with pytest.raises(MeasureError):
+            measure.rejection_bins(count, line)
+
+
+def test_tapered_short_record_reads_a_known_rejection():
+    count = 40
+    clocks = np.arange(count)
+    supply = 1.2 + 0.02 * np.sin(2 * np.pi * clocks / 10 + 0.4)
+    settling = 2e-3 * np.exp(-(clocks + 20) / 15)
+    output = 0.03 + settling + 2e-5 * np.sin(2 * np.pi * clocks / 10 - 0.7) + 2e-4 * np.sin(2 * np.pi * 0.4 * clocks + 1.1)
+    taper = measure.blackman_harris(count)
+    bins = measure.rejection_bins(count, 1e6)
+    worst, parts = measure.worst_bin_rejection(output * taper, supply * taper, bins)
+    assert parts["tone"] == pytest.approx(60.0, abs=0.05)
+    assert parts["image"] == pytest.approx(40.0, abs=0.05)
+    assert worst == pytest.approx(40.0, abs=0.05)
+
+    # the same record untapered reads the settling tail as a line
+    _, untapered = measure.worst_bin_rejection(output, supply, bins)
+    assert untapered["tone"] < 55
+
+
+def test_taper_keeps_a_whole_bin_sine_in_its_own_bin():
+    taper = measure.blackman_harris(40)
+    assert taper[0] == pytest.approx(6e-5, abs=1e-6)
+    assert taper[20] == pytest.approx(1.0, abs=1e-9)
+    spectrum = np.abs(np.fft.rfft(np.sin(2 * np.pi * 4 * np.arange(40) / 40) * taper))
+    assert spectrum[4] == pytest.approx(40 * 0.35875 / 2, rel=1e-9)
+    assert spectrum[16] < 1e-12 and spectrum[0] < 1e-12
+
+
+def test_rejection_fails_on_short_or_garbled_records():
+    supply = tone(10, 0.02)
+    output = tone(10, 2e-4)
+    bins = [("tone", 10, 10), ("image", 40, 10)]
+    with pytest.raises(MeasureError):
+        measure.worst_bin_rejection(output[:10], supply[:10], bins)
+    with pytest.raises(MeasureError):
+        measure.worst_bin_rejection(output[:-1], supply, bins)
+    garbled = output.copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.worst_bin_rejection(garbled, supply, bins)
+    with pytest.raises(MeasureError):
+        measure.worst_bin_rejection(output, np.full(N, 1.2), bins)
+
+
 # STEP AND SETTLING
 
 def test_decay_corner_matches_the_capacitor_ratio():
