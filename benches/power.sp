@@ -12,7 +12,8 @@ vinn sinn 0 sin(0.2 -0.1 1.015625e6)
 .control
 set num_threads=1
 save v(vdd) i(vdd)
-tran 1n 6.0505u
+tran 1n 6.0505u 0 2n
+rusage trantime traniter tranpoints
 write probes.raw
 meas tran current avg i(vdd) from=4.0505u to=6.0505u
 meas tran supply avg v(vdd) from=4.0505u to=6.0505u

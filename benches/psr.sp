@@ -12,7 +12,7 @@ vinn sinn 0 0.2
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd)
-tran 1n 6.06u 0 4n
+tran 1n 6.06u 0 2n
 rusage trantime traniter tranpoints
 write probes.raw
 wrdata psr.dat v(outp) v(outn) v(vdd)

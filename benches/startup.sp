@@ -32,7 +32,8 @@ xloadn outn 0 cap_cmim w=25.767u l=25.767u
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.vcms) v(xdut.xcore.vcmi) v(xdut.xcore.vcmo) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
-tran 1n 8u uic
+tran 1n 8u 0 2n uic
+rusage trantime traniter tranpoints
 wrdata startup.dat v(outp) v(outn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.vcms) v(xdut.xcore.vcmi) v(xdut.xcore.vcmo) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
 .endc
 .end

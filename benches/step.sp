@@ -13,7 +13,8 @@ vinn sinn 0 pwl(0 0.2 3u 0.2 3.001u 0.175)
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n 7.2u
+tran 1n 7.2u 0 2n
+rusage trantime traniter tranpoints
 write probes.raw
 wrdata step.dat v(outp) v(outn)
 .endc

@@ -14,7 +14,8 @@ vinn sinn 0 sin(0.2 -0.1 {fin})
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
-tran 1n 25.66u
+tran 1n 25.66u 0 2n
+rusage trantime traniter tranpoints
 write probes.raw
 wrdata tone.dat v(outp) v(outn) v(inp) v(inn)
 .endc

@@ -1,8 +1,9 @@
 # Simulation time
 
-A chain transient costs about 500 time points and 1,700 Newton iterations a clock, whatever
-the ctrl view. The co-simulated ctrl takes the divider's flops out of the matrix, which
-cuts the CPU time of a clock by about 43 %:
+A chain transient writes about 370 accepted time points a clock with the 2 ns maximum step
+(410 with the 1 ns print step as its maximum), whatever the ctrl view, and almost all of the
+sign-off run's CPU goes into chain clocks. The co-simulated ctrl takes the
+divider's flops out of the matrix, which cuts the CPU time of a clock by about 43 %:
 
     make cpu
 
@@ -10,7 +11,9 @@ runs `signoff sim benches/records.toml cpu --corner tt`. The cpu bench runs two 
 chains at tt side by side, each on one ngspice thread: one with ctrl on the kit's cells on
 transistors, one with its flops in Icarus through d_cosim. The dsh is the merged extraction
 and the other blocks the schematics. The CPU seconds are the ngspice process's own
-(user and system), from `wait4`.
+(user and system), from `wait4`. The table below was measured before the 2 ns maximum step. Its time points are
+ngspice's transient count (`rusage tranpoints`), which runs about 25 % above the rows that a
+run writes.
 
 | ctrl | CPU s a clock | Newton iterations a clock | time points a clock |
 |---|---|---|---|
@@ -21,18 +24,146 @@ The run was made with three other simulations on the machine, so the figures are
 estimates. The startup bench keeps the transistor ctrl; every other chain bench uses the
 co-simulated one.
 
-## Options
+Each chain deck prints its transient's own cost after the run (`rusage trantime traniter
+tranpoints`): the transient analysis time in CPU seconds, the Newton iterations and the time
+points. The cost model below is built from those lines and from the CPU time of each ngspice
+process (`/usr/bin/time`, or user and system time read from /proc while it ran).
 
-chgtol = 1e-13 made the tone bench about 1.5 times faster at tt and ss_cold, with the gain
-unchanged and SFDR within 0.5 dB. The PWL clock edges (`doc/notes/timestep-at-clock-edges.md`)
-cost about 10 % of a tone run at tt. A 0.1 ns maximum step would cost about twice the time,
-and `method=gear maxord=2` about 25 % more.
+## Cost model
 
-## Sign-off run
+A bench costs its clocks a run times its runs times the CPU seconds of a clock at the
+corner. A new block or mode states its added clocks and runs, and its seconds a clock from a
+short copy of the tone deck, before it is built.
 
-The sign-off run simulates about 9,800 chain clocks: the tone bench (257 clocks) and the psr
-bench (161 clocks) at the four corners, each nominal and with four seeds, and the step,
-settle, power, startup, loop and noise benches (32 to 81 clocks) at the four corners. The
+The seconds below were measured with the 2 ns step on the shared machine (runs of this
+section and of the next, named there). The machine ran 4 to 7 other simulations, and its
+seconds a clock are about 1.5 times those of a machine with nothing else running: the CI
+run of the review (316 CPU minutes on 8 cores) spent 129 CPU minutes on 20 tone runs and 63
+on 16 psr runs, 1.51 and 1.47 s a clock, where today's options take 2.26 (tt) and 2.50
+(ss_cold) s a clock here. The CI column therefore scales the CI run's own minutes by the
+measured ratio of the change (clocks, and seconds a clock of the 2 ns step against today's
+options, 0.92 for the chain).
+
+| bench | clocks a run | runs in `.ci/run` | CPU s a clock here: tt, ss_cold, ss_hot, ff_hot | CPU min, CI run | CPU min, estimate |
+|---|---|---|---|---|---|
+| tone | 256.6 | 20: four corners, nominal and four seeds | 2.21, 2.24, 2.11, 2.03 | 129 | 119 |
+| psr | 60.6 (160.6 before) | 16: four corners, four seeds | 2.25, 2.00, 1.73, 1.58 | 63 | 22 |
+| startup (transistor ctrl) | 80 | 4 | not run, not run, 3.07, 3.02 | 15 | 14 |
+| model bench (settled transient, held decks, 160-clock chain) | about 240 | 4 | not run | 24 | 24 |
+| CD2 fault (the model bench again) | about 240 | 4 | not run | 24 | 24 |
+| every other check | | | not run | 61 | 60 |
+| whole `.ci/run` | | | | 316 | about 262 |
+
+The tone and psr seconds at tt and ss_cold are means of the 2 ns runs of the next section
+(nominal and seeds 1 and 2 for tone, seeds 1 and 2 for psr). The psr seconds at ss_hot and
+ff_hot come from its build/cpu/psr_short runs, and the tone (nominal) and startup seconds at
+ss_hot and ff_hot from
+
+    signoff sim signoff/rxfe.toml tone startup --corner ss_hot,ff_hot --samples 0 -j 2 --out build/cpu/hot
+
+The CI run's 316 CPU minutes held 129 for tone, 63 for psr, 24 for the model bench, 15 for
+startup and about 24 for the CD2 fault's reruns of the model bench. The other 61 minutes
+are the block benches, step, settle, power, loop and noise, the logic and flow benches, the
+dsh layout, its DRC, LVS and extraction, the other two faults and the unit tests. Those were
+not measured bench by bench.
+
+With the 60-clock psr run and the 2 ns step the estimate for the whole `.ci/run` is about
+262 CPU minutes, against 200. The model bench is being split into the nominal agreement and a
+short seeded bench, and the CD2 fault will aim at the short one. That work states its own
+cost, but even with both at no cost the estimate stays at 214 CPU minutes, so the 200-minute
+aim also needs a cheaper chain clock. On 2 cores the estimate is about 135 minutes of wall
+time, over the 120-minute limit, because the chain runs keep both cores busy for nearly all
+of the run. The CI run kept its 8 cores busy 72 % of the time, and at that rate 262 CPU
+minutes take about 45 minutes, against the 30-minute aim.
+
+## Transient options
+
+The chain benches stop their transients with a 2 ns maximum step (`tran 1n T 0 2n`). The
+variants were run side by side on the tone and psr benches at tt and ss_cold, nominal and
+with seeds 1 and 2, from copies of the run folders of
+
+    signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold --samples 2 -j 3 --out build/cpu/base
+
+in which only the `tran` line was changed (nominal: the mismatch sections of the corner
+libraries replaced by the plain ones), each run with ngspice and the configuration's
+.spiceinit. Today's options are `reltol=1e-4 rshunt=1e12 trtol=1 chgtol=1e-13` with the 1 ns
+print step as the maximum step. All runs are the extracted dsh with the other blocks on
+their schematics and ctrl co-simulated. CPU seconds a clock are those of the whole ngspice
+process, on the shared machine with 4 to 7 other simulations. Points a clock are the rows
+that the run wrote. The CPU time of the seeded runs with today's options was not recorded.
+
+| corner | run | maximum step | spur_dbc | sfdr_db | fs2_dbc | gain_db | CPU s a clock | points a clock |
+|---|---|---|---|---|---|---|---|---|
+| tt | nominal | today | 112.60 | 93.21 | 146.69 | 0.2446 | 2.26 | 409 |
+| tt | nominal | 2 ns | 124.77 | 92.81 | 132.21 | 0.2448 | 2.12 | 368 |
+| tt | nominal | 3 ns | 124.54 | 92.64 | 136.60 | 0.2449 | 1.92 | 356 |
+| tt | nominal | 4 ns | 124.94 | 92.63 | 137.15 | 0.2450 | 2.01 | 351 |
+| tt | seed 1 | today | 100.04 | 91.48 | 103.45 | 0.2475 | | 409 |
+| tt | seed 1 | 2 ns | 100.01 | 91.39 | 103.38 | 0.2477 | 2.24 | 369 |
+| tt | seed 1 | 4 ns | 99.88 | 91.38 | 103.62 | 0.2480 | 2.17 | 352 |
+| tt | seed 2 | today | 81.71 | 67.10 | 67.10 | 0.2468 | | 409 |
+| tt | seed 2 | 2 ns | 81.69 | 67.10 | 67.10 | 0.2469 | 2.26 | 371 |
+| tt | seed 2 | 4 ns | 81.68 | 67.11 | 67.11 | 0.2475 | 2.12 | 352 |
+| ss_cold | nominal | today | 107.74 | 94.24 | 135.42 | 0.2587 | 2.50 | 408 |
+| ss_cold | nominal | 2 ns | 109.52 | 94.62 | 126.27 | 0.2587 | 2.24 | 368 |
+| ss_cold | nominal | 3 ns | 106.23 | 94.93 | 129.16 | 0.2588 | 2.06 | 355 |
+| ss_cold | nominal | 4 ns | 105.11 | 95.15 | 122.94 | 0.2588 | 2.21 | 351 |
+| ss_cold | seed 1 | today | 91.23 | 91.23 | 101.48 | 0.2633 | | 405 |
+| ss_cold | seed 1 | 2 ns | 91.28 | 91.28 | 101.65 | 0.2633 | 2.29 | 366 |
+| ss_cold | seed 1 | 4 ns | 91.67 | 91.67 | 101.62 | 0.2637 | 2.20 | 349 |
+| ss_cold | seed 2 | today | 80.62 | 72.24 | 72.24 | 0.2612 | | 406 |
+| ss_cold | seed 2 | 2 ns | 80.64 | 72.23 | 72.23 | 0.2613 | 2.18 | 366 |
+| ss_cold | seed 2 | 4 ns | 80.52 | 72.25 | 72.25 | 0.2613 | 2.21 | 348 |
+
+Supply rejection, rejection_db in dB, read from the 60-clock tapered record
+(`doc/notes/cpu-psr-record.md`). The seeds with today's options come from the first 60
+clocks of the 160-clock runs of build/cpu/base, and the 2 ns seeds from
+
+    signoff sim signoff/rxfe.toml psr --corner tt,ss_cold,ss_hot,ff_hot --samples 2 -j 3 --out build/cpu/psr_short
+
+whose seconds are the transient analysis time that each run's log prints. The nominal rows
+are 60-clock copies of the seed 1 folders, as for the tone bench.
+
+| corner | run | maximum step | rejection_db | CPU s a clock | points a clock |
+|---|---|---|---|---|---|
+| tt | nominal | today | 97.24 | 2.32 | 408 |
+| tt | nominal | 4 ns | 97.29 | 1.91 | 351 |
+| tt | seed 1 | today | 50.35 |  | 406 |
+| tt | seed 1 | 2 ns | 50.35 | 2.23 | |
+| tt | seed 2 | today | 61.76 |  | 405 |
+| tt | seed 2 | 2 ns | 61.76 | 2.26 | |
+| ss_cold | nominal | today | 98.43 | 2.11 | 405 |
+| ss_cold | nominal | 4 ns | 98.43 | 1.92 | 349 |
+| ss_cold | seed 1 | today | 49.55 |  | 403 |
+| ss_cold | seed 1 | 2 ns | 49.56 | 2.24 | |
+| ss_cold | seed 2 | today | 59.86 |  | 403 |
+| ss_cold | seed 2 | 2 ns | 59.86 | 1.75 | |
+
+With mismatch, every figure of the 2 ns step stays within 0.17 dB of today's, every figure
+of the 4 ns step within 0.44 dB, and the gains within 0.0007 dB. Supply rejection with the
+2 ns step is within 0.01 dB of today's. The nominal runs hold no path mismatch, so their fs/2 - fin and fs/2 lines
+are numerical residue of under 1 uV (105 to 147 dBc), and they move by up to 12 dB with any
+change of the step, 2 ns included. They are not judged. SFDR at nominal is the third
+harmonic of the tone, 4.0 to 4.5 uV (93 to 95 dB below the tone). The 3 and 4 ns steps move
+it by 0.57 to 0.91 dB, because the runs differ by 0.3 to 0.4 uV in its bin. The 2 ns step
+keeps it within 0.40 dB at both corners, so 2 ns is the step that is kept. Above 2 ns the
+points a clock hardly fall further (368 at 2 ns, 356 at 3 ns, 351 at 4 ns).
+
+Other options (trtol, chgtol, the PWL pieces of the clock) were not varied here. Earlier runs
+found that chgtol = 1e-13
+made the tone bench about 1.5 times faster at tt and ss_cold, with the gain unchanged and
+SFDR within 0.5 dB. The PWL clock edges (`doc/notes/timestep-at-clock-edges.md`) cost about
+10 % of a tone run at tt. A 0.1 ns maximum step would cost about twice the time, and
+`method=gear maxord=2` about 25 % more. Coarser PWL pieces were not tried, because the
+stops of that note came from a 0.19 ns step across an edge.
+
+The settle bench keeps its 0.1 ns step, which sets the resolution of its settling time.
+
+## Sign-off runs before the 2 ns step
+
+The sign-off run simulated about 9,100 chain clocks: the tone bench (257 clocks) at the four
+corners, nominal and with four seeds, the psr bench (161 clocks) with four seeds at the four
+corners, and the step, settle, power, startup, loop and noise benches (32 to 81 clocks). The
 block benches, the planted faults and the dsh layout, extraction and its offset bench add
 a few minutes.
 
@@ -61,3 +192,8 @@ wall time is not that of a run alone; 378 CPU minutes on 8 free cores would take
 minutes, which was not measured. That is 88 CPU minutes more than before, and over the
 30-minute aim.
 
+
+The fresh-clone `.ci/run` made for the review of the signed-off chain (its finding SR5),
+with nothing else running, took 54.5 minutes of wall time and 316 CPU
+minutes on 8 cores, about 160 minutes on 2 cores. Its split by bench is the one used in the
+cost model above.

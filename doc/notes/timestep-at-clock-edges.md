@@ -53,3 +53,23 @@ Seed 16 of the psr bench at tt stopped with "timestep too small; trouble with no
 there as a run without a figure. CI's seeds 1 to 4 ran through at every corner, and the
 configuration was not changed for it, so it stays a known risk for any new seed or netlist.
 
+## The 2 ns maximum step
+
+The chain benches (tone, psr, step, power, startup and the settled transient of loop, noise
+and the model bench) now run with a 2 ns maximum step in place of the 1 ns print step
+(`doc/cpu.md`). A longer step between edges cannot cross an edge, because the PWL pieces
+still end a step at every 0.1 ns of it. These runs with it went through without a stop:
+
+- tone, nominal and seeds 1 and 2 at tt and ss_cold (ngspice in copies of the run folders of
+  `signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold --samples 2 -j 3 --out
+  build/cpu/base`, only the `tran` line changed), and nominal at ss_hot and ff_hot
+  (`signoff sim signoff/rxfe.toml tone startup --corner ss_hot,ff_hot --samples 0 -j 2
+  --out build/cpu/hot`);
+- psr, 60 clocks, seeds 1 and 2 at the four corners (`signoff sim signoff/rxfe.toml psr
+  --corner tt,ss_cold,ss_hot,ff_hot --samples 2 -j 3 --out build/cpu/psr_short`);
+- startup at ss_hot and ff_hot (the hot run above).
+
+The 4 ns step also ran through on the tone bench at tt and ss_cold, nominal and with seeds 1
+and 2, on the nominal psr runs there and on 160-clock psr runs of seed 26, and the 3 ns step
+on the nominal tone runs at tt and ss_cold. Step,
+power, the settled transient and startup at tt and ss_cold were not run with the new step.
