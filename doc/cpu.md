@@ -141,17 +141,17 @@ are 60-clock copies of the seed 1 folders, as for the tone bench.
 
 With mismatch, every figure of the 2 ns step stays within 0.17 dB of today's, every figure
 of the 4 ns step within 0.44 dB, and the gains within 0.0007 dB. Supply rejection with the
-2 ns step is within 0.01 dB of today's. The nominal runs hold no path mismatch, so their fs/2 - fin and fs/2 lines
-are numerical residue of under 1 uV (105 to 147 dBc), and they move by up to 12 dB with any
-change of the step, 2 ns included. They are not judged. SFDR at nominal is the third
-harmonic of the tone, 4.0 to 4.5 uV (93 to 95 dB below the tone). The 3 and 4 ns steps move
-it by 0.57 to 0.91 dB, because the runs differ by 0.3 to 0.4 uV in its bin. The 2 ns step
-keeps it within 0.40 dB at both corners, so 2 ns is the step that is kept. Above 2 ns the
-points a clock hardly fall further (368 at 2 ns, 356 at 3 ns, 351 at 4 ns).
+2 ns step is within 0.01 dB of today's. The nominal runs hold no path mismatch, so their
+fs/2 - fin and fs/2 lines are numerical residue of about 1 uV or less (105 to 147 dBc), and
+they move by up to 15 dB with any change of the step, 2 ns included. They are not judged.
+SFDR at nominal is the third harmonic of the tone, 4.0 to 4.5 uV (93 to 95 dB below the
+tone). The 3 and 4 ns steps move it by 0.57 to 0.91 dB, because the runs differ by about
+0.4 uV in its bin. The 2 ns step keeps it within 0.40 dB at both corners, so 2 ns is the
+step that is kept. Above 2 ns the points a clock hardly fall further (368 at 2 ns, 356 at
+3 ns, 351 at 4 ns).
 
 Other options (trtol, chgtol, the PWL pieces of the clock) were not varied here. Earlier runs
-found that chgtol = 1e-13
-made the tone bench about 1.5 times faster at tt and ss_cold, with the gain unchanged and
+found that chgtol = 1e-13 made the tone bench about 1.5 times faster at tt and ss_cold, with the gain unchanged and
 SFDR within 0.5 dB. The PWL clock edges (`doc/notes/timestep-at-clock-edges.md`) cost about
 10 % of a tone run at tt. A 0.1 ns maximum step would cost about twice the time, and
 `method=gear maxord=2` about 25 % more. Coarser PWL pieces were not tried, because the
