@@ -41,14 +41,17 @@ xoffb off_bottom off_bottom rest 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7
 ioffb vdd off_bottom 3.85u
 
 * PATH AT REST
-* A second dsh held in path A's track state, inputs and vcms at 0.2 V from ideal sources. An
-* AC current into CH A+ sees CH in parallel with Rs + R_TG + R_bottom, each at its operating
-* point, so the real part of 1/Z gives the path's resistance. The source is zero in the transient.
+* A second dsh held in path A's track state, inputs and vcms at 0.2 V from ideal sources.
+* Opposite AC currents into CH A+ and CH A- put the middle of the across-plates switch at AC
+* ground, so each sees CH in parallel with Rs + R_TG + R_bottom (half the across switch), each at
+* its operating point, and the real part of 1/Z gives the path's resistance. The sources are
+* zero in the transient.
 vrest rest 0 0.2
 rrestp rest restp 50
 rrestn rest restn 50
 xrest restp restn rest rest rest vdd 0 vdd 0 0 vdd 0 vdd vdd 0 dsh
 iprobe xrest.bap xrest.tap dc 0 ac 1
+iprobe_n xrest.tan xrest.ban dc 0 ac 1
 
 * REFERENCE CAPACITOR
 * its AC impedance gives the corner's capacitance of a cap_cmim against its drawn size

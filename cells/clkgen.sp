@@ -95,19 +95,22 @@ xgate2pb p2_g block gate2_s vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p
 * OUTPUT DRIVERS
 * Each complement is one stage after its gate and each true output two. The complement
 * stage is made weaker to make up for the extra stage, so both edges cross together.
+* p1 and p2 fall and p1b and p2b rise slowly on purpose. The bottom plates have sampled by
+* then, and a slow edge lets the input switches return most of their channel charge to the
+* source instead of the floating top plate.
 xp1true1n p1_t p1_g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fanout 3.5 into the output stage
 xp1true1p p1_t p1_g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS twice the NMOS for equal edges
-xp1true2n p1 p1_t vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u $ 0.55 pF in 0.25 ns at tt
+xp1true2n p1 p1_t vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slow fall, so the input switches release their charge to the source
 xp1true2p p1 p1_t vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ PMOS twice the NMOS for equal edges
 xp1compn p1b p1_g vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ weaker than the true stage, so p1b crosses with p1
-xp1compp p1b p1_g vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.36u pd=19.36u $ PMOS twice the NMOS for equal edges
+xp1compp p1b p1_g vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ slow rise, as p1 falls
 
 xp2true1n p2_t p2_g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as p1
 xp2true1p p2_t p2_g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as p1
-xp2true2n p2 p2_t vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u $ as p1
+xp2true2n p2 p2_t vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as p1
 xp2true2p p2 p2_t vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ as p1
 xp2compn p2b p2_g vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ as p1
-xp2compp p2b p2_g vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.36u pd=19.36u $ as p1
+xp2compp p2b p2_g vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as p1
 
 xp1dtrue1n p1d_t p1d_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fanout 4 into the output stage
 xp1dtrue1p p1d_t p1d_g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges

@@ -77,10 +77,9 @@ xtgap inp p1 tap p1b vdd vss dsh_tgin
 xtgan inn p1 tan p1b vdd vss dsh_tgin
 xtdap tap p1b vss dsh_topdummy
 xtdan tan p1b vss dsh_topdummy
-xbsap bap p1d vcms vss dsh_bottom
-xbsan ban p1d vcms vss dsh_bottom
-xbdap bap p1db vss dsh_dummy
-xbdan ban p1db vss dsh_dummy
+xbxa bap p1d ban vss dsh_across
+xbcap bap p1d vcms vss dsh_common
+xbcan ban p1d vcms vss dsh_common
 xbrap bap p2 vcms vss dsh_return
 xbran ban p2 vcms vss dsh_return
 xxap tap p2d xp p2db vdd vss dsh_tgx
@@ -91,10 +90,9 @@ xtgbp inp p2 tbp p2b vdd vss dsh_tgin
 xtgbn inn p2 tbn p2b vdd vss dsh_tgin
 xtdbp tbp p2b vss dsh_topdummy
 xtdbn tbn p2b vss dsh_topdummy
-xbsbp bbp p2d vcms vss dsh_bottom
-xbsbn bbn p2d vcms vss dsh_bottom
-xbdbp bbp p2db vss dsh_dummy
-xbdbn bbn p2db vss dsh_dummy
+xbxb bbp p2d bbn vss dsh_across
+xbcbp bbp p2d vcms vss dsh_common
+xbcbn bbn p2d vcms vss dsh_common
 xbrbp bbp p1 vcms vss dsh_return
 xbrbn bbn p1 vcms vss dsh_return
 xxbp tbp p1d xp p1db vdd vss dsh_tgx
@@ -103,24 +101,28 @@ xxbn tbn p1d xn p1db vdd vss dsh_tgx
 .ends
 
 * INPUT SWITCH
-* NMOS 100 um: 32 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V, so that
-* (50 + 32 + 29) ohm x 4 pF stays under 0.5 ns; the PMOS is off at 0.2 V and cancels
-* the NMOS's clock feedthrough
+* NMOS 60 um: 53 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V. The across-plates
+* switch leaves 8 ohm in each half circuit, so (50 + R_TG + 8) ohm x 4 pF stays under 0.5 ns,
+* and the narrower NMOS leaves less channel charge for the length draw to unbalance.
+* The PMOS cancels the NMOS's clock feedthrough.
 .subckt dsh_tgin a g b gb vdd vss
-xn a g b vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xn a g b vss sg13_lv_nmos w=60u l=0.13u ng=12 as=11.4p ad=12.9p ps=64.56u pd=75.16u
 xp a gb b vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 .ends
 
-* BOTTOM-PLATE SAMPLING SWITCH
-* opens first and sets the sampling instant; 60 um gives 29 ohm at 0.2 V at ss_cold
-.subckt dsh_bottom a g b vss
-xn a g b vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* ACROSS-PLATES SAMPLING SWITCH
+* Opens first and sets the sampling instant. One device joins the two bottom plates, so its
+* channel charge splits into the common mode and its length draw does not reach the
+* difference. 105 um is 16.6 ohm at 0.2 V at ss_cold, 8.3 ohm in each half circuit; 21
+* fingers put equal diffusion on both plates.
+.subckt dsh_across a g b vss
+xn a g b vss sg13_lv_nmos w=105u l=0.13u ng=21 as=20.7p ad=20.7p ps=118.28u pd=118.28u
 .ends
 
-* HALF-SIZE DUMMY
-* takes back the channel charge that the sampling switch releases
-.subckt dsh_dummy a g vss
-xn a g a vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* COMMON-MODE SWITCH
+* sets the bottom plates to vcms on the sampling edge with a twelfth of the old switch's charge
+.subckt dsh_common a g b vss
+xn a g b vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends
 
 * BOTTOM-PLATE RETURN SWITCH

@@ -297,6 +297,8 @@ for {set k 0} {$k <= $west} {incr k} {
 # TOP-PLATE SWITCHES
 # one group a capacitor: X switch, input NMOS, top-plate dummy, then the input PMOS and
 # the X switch PMOS in one NWell; the t bus joins every top-plate terminal of the group
+set input_fingers 20
+set dummy_fingers 5
 set groups {
     {1 tap inp xp p1 p1b p2d p2db}
     {4 tan inn xn p1 p1b p2d p2db}
@@ -317,20 +319,20 @@ foreach group $groups {
     set tp [expr {$x0 + 25.75}]
     set xp [expr {$x0 + 32.4}]
     mos xxn$index sg13_lv_nmos 1.5 1 $xn $yx
-    mos xtn$index sg13_lv_nmos $finger 20 $tn $yc
-    mos xtd$index sg13_lv_nmos $finger 5 $dn $yc
+    mos xtn$index sg13_lv_nmos $finger $input_fingers $tn $yc
+    mos xtd$index sg13_lv_nmos $finger $dummy_fingers $dn $yc
     mos xtp$index sg13_lv_pmos $finger 20 $tp $yc
     mos xxp$index sg13_lv_pmos 1.5 1 $xp $yx
     rect nwell [expr {$x0 + 19.6}] [expr {$nb + 9.1}] [expr {$x0 + 33.4}] [expr {$yc + 3.0}]
 
     # t bus on the south half, input buses on the north half
     rect metal3 [expr {$xn + 0.155}] [expr {$yc - 2.0}] [expr {$xp - 0.155}] [expr {$yc - 0.5}]
-    bus $tn $yc 20 -1 [odds 20]
-    bus $dn $yc 5 -1 [alls 5]
+    bus $tn $yc $input_fingers -1 [odds $input_fingers]
+    bus $dn $yc $dummy_fingers -1 [alls $dummy_fingers]
     bus $tp $yc 20 -1 [odds 20]
     rect via2 [expr {$xn + 0.155}] [expr {$yc - 1.9}] [expr {$xn + 0.355}] [expr {$yc - 0.9}]
     rect via2 [expr {$xp - 0.355}] [expr {$yc - 1.9}] [expr {$xp - 0.155}] [expr {$yc - 0.9}]
-    bus $tn $yc 20 1 [evens 20]
+    bus $tn $yc $input_fingers 1 [evens $input_fingers]
     bus $tp $yc 20 1 [evens 20]
 
     # X switch pads to the x line
@@ -362,7 +364,7 @@ foreach group $groups {
         set y [dict get $gline $name]
         stub $dx 0.2 [expr {$yx + 0.8}] $y [expr {$y + 0.5}]
     }
-    foreach {dx fingers name} [list $tn 20 $gn $dn 5 $gp $tp 20 $gp] {
+    foreach {dx fingers name} [list $tn $input_fingers $gn $dn $dummy_fingers $gp $tp 20 $gp] {
         set y [dict get $gline $name]
         stub [gatex $dx $fingers] 0.3 [expr {$yc + 2.6}] $y [expr {$y + 0.5}]
     }
@@ -380,50 +382,83 @@ foreach group $groups {
 }
 
 # BOTTOM-PLATE SWITCHES
-# sampling switch, half-size dummy and return switch under the column that carries the
-# bottom plate down; the north bus joins every bottom-plate terminal of the group
+# common-mode switch and return switch under the column that carries the bottom plate down;
+# the north bus joins the bottom-plate terminals of the group
 set groups {
-    {1 p1d p1db p2}
-    {4 p1d p1db p2}
-    {7 p2d p2db p1}
-    {10 p2d p2db p1}
+    {1 p1d p2}
+    {4 p1d p2}
+    {7 p2d p1}
+    {10 p2d p1}
 }
 set index 0
 foreach group $groups {
-    lassign $group column gs gd gr
+    lassign $group column gc gr
     set xc [colx $column]
-    set sx [expr {$xc - 4.5}]
-    set dx [expr {$xc + 0.7}]
+    set cx [expr {$xc - 2.5}]
     set rx [expr {$xc + 4.7}]
-    mos xbs$index sg13_lv_nmos $finger 12 $sx $ys 1
-    mos xbd$index sg13_lv_nmos $finger 6 $dx $ys 1
+    mos xbc$index sg13_lv_nmos $finger 1 $cx $ys 1
     mos xbr$index sg13_lv_nmos $finger 4 $rx $ys 1
 
     # bottom-plate bus on the north half, joined to the column exit
-    rect metal3 [expr {[strip $sx 12 0] - 0.15}] [expr {$ys + 0.5}] [expr {[strip $rx 4 4] + 0.15}] [expr {$ys + 2.0}]
-    bus $sx $ys 12 1 [evens 12]
-    bus $dx $ys 6 1 [alls 6]
+    rect metal3 [expr {[strip $cx 1 0] - 0.15}] [expr {$ys + 0.5}] [expr {[strip $rx 4 4] + 0.15}] [expr {$ys + 2.0}]
+    bus $cx $ys 1 1 {0}
     bus $rx $ys 4 1 [evens 4]
     rect via3 [expr {$xc - 1.9}] [expr {$ys + 0.6}] [expr {$xc + 1.9}] [expr {$ys + 1.9}]
 
     # vcms on the south halves
-    bus $sx $ys 12 -1 [odds 12]
+    bus $cx $ys 1 -1 {1}
+    rect metal3 [expr {$cx - 2.0}] [expr {$ys - 2.0}] [expr {[strip $cx 1 1] + 0.15}] [expr {$ys - 0.5}]
     bus $rx $ys 4 -1 [odds 4]
     set lc [dict get $sline vcms]
-    drop [expr {$sx - 1.5}] 1.0 [expr {$ys - 2.0}] [expr {$ys - 0.5}] $lc [expr {$lc + 1.0}]
+    drop [expr {$cx - 1.5}] 1.0 [expr {$ys - 2.0}] [expr {$ys - 0.5}] $lc [expr {$lc + 1.0}]
     drop [expr {$rx + 0.6}] 0.6 [expr {$ys - 2.0}] [expr {$ys - 0.5}] $lc [expr {$lc + 1.0}]
 
     # gates
-    foreach {x fingers name} [list $sx 12 $gs $dx 6 $gd $rx 4 $gr] {
+    foreach {x fingers name} [list $cx 1 $gc $rx 4 $gr] {
         set y [dict get $sgline $name]
         stub [gatex $x $fingers] 0.3 [expr {$ys - 2.6}] $y [expr {$y + 0.5}]
     }
 
     # substrate tie above the switches
-    tie p [expr {[strip $sx 12 0] - 0.15}] [expr {[strip $rx 4 4] + 0.15}] [expr {$ys + 3.24}] [expr {$ys + 3.6}] \
-        [expr {$ys + 3.7}] [expr {$ys + 4.0}] [expr {$xc - 3.0}]
+    tie p [expr {[strip $cx 1 0] - 0.15}] [expr {[strip $rx 4 4] + 0.15}] [expr {$ys + 3.24}] [expr {$ys + 3.6}] \
+        [expr {$ys + 3.7}] [expr {$ys + 4.0}] [expr {$xc + 3.0}]
     set lv [dict get $sline vss]
-    stub [expr {$xc - 3.0}] 0.3 [expr {$ys + 3.7}] $lv [expr {$lv + 1.0}]
+    stub [expr {$xc + 3.0}] 0.3 [expr {$ys + 3.7}] $lv [expr {$lv + 1.0}]
+    incr index
+}
+
+# ACROSS-PLATES SWITCHES
+# Each path's switch sits on a dummy column between its two groups, path B's six columns east
+# of path A's, with the p plate on the north bus and the n plate on the south one. The risers
+# from the plate lines all start above the top line, so each crosses every line.
+set across {
+    {3 bap ban p1d}
+    {9 bbp bbn p2d}
+}
+set index 0
+foreach device $across {
+    lassign $device column p n gate
+    set ax [colx $column]
+    mos xba$index sg13_lv_nmos $finger 21 $ax $ys 1
+    bus $ax $ys 21 1 [evens 21]
+    bus $ax $ys 21 -1 [odds 21]
+
+    set riser [expr {$bend + 3.0 * 7 - 1.0}]
+    foreach {x name ya yb} [list [expr {$ax - 3.0}] $p [expr {$ys + 0.5}] [expr {$ys + 2.0}] \
+                               [expr {$ax + 3.0}] $n [expr {$ys - 2.0}] [expr {$ys - 0.5}]] {
+        set y [dict get $bline $name]
+        rect metal4 [expr {$x - 0.5}] $ya [expr {$x + 0.5}] $riser
+        rect via3 [expr {$x - 0.5}] [expr {$y + 0.1}] [expr {$x + 0.5}] [expr {$y + 1.9}]
+        rect via3 [expr {$x - 0.5}] [expr {$ya + 0.1}] [expr {$x + 0.5}] [expr {$yb - 0.1}]
+    }
+
+    set y [dict get $sgline $gate]
+    stub [gatex $ax 21] 0.3 [expr {$ys - 2.6}] $y [expr {$y + 0.5}]
+
+    tie p [expr {[strip $ax 21 0] - 0.15}] [expr {[strip $ax 21 21] + 0.15}] [expr {$ys + 3.24}] [expr {$ys + 3.6}] \
+        [expr {$ys + 3.7}] [expr {$ys + 4.0}] $ax
+    set lv [dict get $sline vss]
+    stub $ax 0.3 [expr {$ys + 3.7}] $lv [expr {$lv + 1.0}]
     incr index
 }
 

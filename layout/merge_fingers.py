@@ -54,6 +54,12 @@ def merge(lines):
             group = groups[key]
             group["ng"] += 1
             group["w"] += number(parameters["w"])
+
+            # Magic gives the source of a shorted dummy finger either nothing or the diffusion of
+            # its whole net, which every other device on the net already carries. Its drain side
+            # is its own, so the source is taken to be the same.
+            if drain == source:
+                parameters["as"], parameters["ps"] = parameters["ad"], parameters["pd"]
             for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 group["area"][net] = group["area"].get(net, 0.0) + number(parameters[area])
                 group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(parameters[perimeter])
