@@ -101,13 +101,15 @@ xxbn tbn p1d xn p1db vdd vss dsh_tgx
 .ends
 
 * INPUT SWITCH
-* NMOS 60 um: 53 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V. The across-plates
-* switch leaves 8 ohm in each half circuit, so (50 + R_TG + 8) ohm x 4 pF stays under 0.5 ns,
-* and the narrower NMOS leaves less channel charge for the length draw to unbalance.
-* The PMOS cancels the NMOS's clock feedthrough.
+* NMOS 60 um: about 53 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V, scaled from
+* 32 ohm at 100 um. The across-plates switch leaves 8 ohm in each half circuit, so
+* (50 + 53 + 8) ohm x 4 pF stays under 0.5 ns. The PMOS is nearly off at ss_cold but releases
+* much of the charge at tt, so it is cut to the NMOS's width. Charge that either device leaves
+* on the floating top plate carries its own length draw and reaches CH through the
+* bottom-plate parasitic.
 .subckt dsh_tgin a g b gb vdd vss
-xn a g b vss sg13_lv_nmos w=60u l=0.13u ng=12 as=11.4p ad=12.9p ps=64.56u pd=75.16u
-xp a gb b vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xn a g b vss sg13_lv_nmos w=70u l=0.13u ng=14 as=13.3p ad=14.8p ps=75.32u pd=85.92u
+xp a gb b vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=11.4p ad=12.9p ps=64.56u pd=75.16u
 .ends
 
 * ACROSS-PLATES SAMPLING SWITCH
@@ -116,7 +118,7 @@ xp a gb b vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107
 * difference. 105 um is 16.6 ohm at 0.2 V at ss_cold, 8.3 ohm in each half circuit; 21
 * fingers put equal diffusion on both plates.
 .subckt dsh_across a g b vss
-xn a g b vss sg13_lv_nmos w=105u l=0.13u ng=21 as=20.7p ad=20.7p ps=118.28u pd=118.28u
+xn a g b vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
 .ends
 
 * COMMON-MODE SWITCH
@@ -131,11 +133,11 @@ xn a g b vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 .ends
 
 * TOP-PLATE DUMMY
-* The input NMOS leaves part of its channel charge on the top plate after the bottom plate has
-* opened, about -70 to -113 mV of kick without this dummy. 25 um on the complement of the track
-* phase brings it to +6 mV at ss_cold and -13 mV at ff_hot, so bottom-plate asymmetry matters less.
+* The input switch leaves net negative charge on the top plate, -57 mV of kick at tt without
+* this dummy. It takes all of its own channel charge from the top plate, so it is kept to one
+* 5 um finger (-14 mV at tt) to keep its length draw small.
 .subckt dsh_topdummy a g vss
-xn a g a vss sg13_lv_nmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xn a g a vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends
 
 * X SWITCH

@@ -297,8 +297,9 @@ for {set k 0} {$k <= $west} {incr k} {
 # TOP-PLATE SWITCHES
 # one group a capacitor: X switch, input NMOS, top-plate dummy, then the input PMOS and
 # the X switch PMOS in one NWell; the t bus joins every top-plate terminal of the group
-set input_fingers 20
-set dummy_fingers 5
+set input_fingers 14
+set pmos_fingers 12
+set dummy_fingers 1
 set groups {
     {1 tap inp xp p1 p1b p2d p2db}
     {4 tan inn xn p1 p1b p2d p2db}
@@ -321,7 +322,7 @@ foreach group $groups {
     mos xxn$index sg13_lv_nmos 1.5 1 $xn $yx
     mos xtn$index sg13_lv_nmos $finger $input_fingers $tn $yc
     mos xtd$index sg13_lv_nmos $finger $dummy_fingers $dn $yc
-    mos xtp$index sg13_lv_pmos $finger 20 $tp $yc
+    mos xtp$index sg13_lv_pmos $finger $pmos_fingers $tp $yc
     mos xxp$index sg13_lv_pmos 1.5 1 $xp $yx
     rect nwell [expr {$x0 + 19.6}] [expr {$nb + 9.1}] [expr {$x0 + 33.4}] [expr {$yc + 3.0}]
 
@@ -329,11 +330,11 @@ foreach group $groups {
     rect metal3 [expr {$xn + 0.155}] [expr {$yc - 2.0}] [expr {$xp - 0.155}] [expr {$yc - 0.5}]
     bus $tn $yc $input_fingers -1 [odds $input_fingers]
     bus $dn $yc $dummy_fingers -1 [alls $dummy_fingers]
-    bus $tp $yc 20 -1 [odds 20]
+    bus $tp $yc $pmos_fingers -1 [odds $pmos_fingers]
     rect via2 [expr {$xn + 0.155}] [expr {$yc - 1.9}] [expr {$xn + 0.355}] [expr {$yc - 0.9}]
     rect via2 [expr {$xp - 0.355}] [expr {$yc - 1.9}] [expr {$xp - 0.155}] [expr {$yc - 0.9}]
     bus $tn $yc $input_fingers 1 [evens $input_fingers]
-    bus $tp $yc 20 1 [evens 20]
+    bus $tp $yc $pmos_fingers 1 [evens $pmos_fingers]
 
     # X switch pads to the x line
     rect metal3 [expr {$xn - 1.3}] [expr {$yc - 1.9}] [expr {$xn - 0.155}] [expr {$yc - 0.9}]
@@ -346,8 +347,8 @@ foreach group $groups {
 
     # input line to both input switches
     set li [dict get $nline $in]
-    drop [expr {$tn - 3.0}] 1.0 $li [expr {$li + 1.0}] [expr {$yc + 0.5}] [expr {$yc + 2.0}]
-    drop [expr {$tp - 3.0}] 1.0 $li [expr {$li + 1.0}] [expr {$yc + 0.5}] [expr {$yc + 2.0}]
+    drop [expr {$tn - 2.0}] 1.0 $li [expr {$li + 1.0}] [expr {$yc + 0.5}] [expr {$yc + 2.0}]
+    drop [expr {$tp + 2.0}] 1.0 $li [expr {$li + 1.0}] [expr {$yc + 0.5}] [expr {$yc + 2.0}]
 
     # top plate comes down from TopMetal2 to the t bus
     set sy [expr {$tend + 1.7}]
@@ -364,7 +365,7 @@ foreach group $groups {
         set y [dict get $gline $name]
         stub $dx 0.2 [expr {$yx + 0.8}] $y [expr {$y + 0.5}]
     }
-    foreach {dx fingers name} [list $tn $input_fingers $gn $dn $dummy_fingers $gp $tp 20 $gp] {
+    foreach {dx fingers name} [list $tn $input_fingers $gn $dn $dummy_fingers $gp $tp $pmos_fingers $gp] {
         set y [dict get $gline $name]
         stub [gatex $dx $fingers] 0.3 [expr {$yc + 2.6}] $y [expr {$y + 0.5}]
     }
@@ -431,6 +432,7 @@ foreach group $groups {
 # Each path's switch sits on a dummy column between its two groups, path B's six columns east
 # of path A's, with the p plate on the north bus and the n plate on the south one. The risers
 # from the plate lines all start above the top line, so each crosses every line.
+set across_fingers 9
 set across {
     {3 bap ban p1d}
     {9 bbp bbn p2d}
@@ -439,13 +441,14 @@ set index 0
 foreach device $across {
     lassign $device column p n gate
     set ax [colx $column]
-    mos xba$index sg13_lv_nmos $finger 21 $ax $ys 1
-    bus $ax $ys 21 1 [evens 21]
-    bus $ax $ys 21 -1 [odds 21]
+    mos xba$index sg13_lv_nmos $finger $across_fingers $ax $ys 1
+    bus $ax $ys $across_fingers 1 [evens $across_fingers]
+    bus $ax $ys $across_fingers -1 [odds $across_fingers]
 
     set riser [expr {$bend + 3.0 * 7 - 1.0}]
-    foreach {x name ya yb} [list [expr {$ax - 3.0}] $p [expr {$ys + 0.5}] [expr {$ys + 2.0}] \
-                               [expr {$ax + 3.0}] $n [expr {$ys - 2.0}] [expr {$ys - 0.5}]] {
+    set offset [expr {min(3.0, 0.255 * $across_fingers - 0.6)}]
+    foreach {x name ya yb} [list [expr {$ax - $offset}] $p [expr {$ys + 0.5}] [expr {$ys + 2.0}] \
+                               [expr {$ax + $offset}] $n [expr {$ys - 2.0}] [expr {$ys - 0.5}]] {
         set y [dict get $bline $name]
         rect metal4 [expr {$x - 0.5}] $ya [expr {$x + 0.5}] $riser
         rect via3 [expr {$x - 0.5}] [expr {$y + 0.1}] [expr {$x + 0.5}] [expr {$y + 1.9}]
@@ -453,9 +456,9 @@ foreach device $across {
     }
 
     set y [dict get $sgline $gate]
-    stub [gatex $ax 21] 0.3 [expr {$ys - 2.6}] $y [expr {$y + 0.5}]
+    stub [gatex $ax $across_fingers] 0.3 [expr {$ys - 2.6}] $y [expr {$y + 0.5}]
 
-    tie p [expr {[strip $ax 21 0] - 0.15}] [expr {[strip $ax 21 21] + 0.15}] [expr {$ys + 3.24}] [expr {$ys + 3.6}] \
+    tie p [expr {[strip $ax $across_fingers 0] - 0.15}] [expr {[strip $ax $across_fingers $across_fingers] + 0.15}] [expr {$ys + 3.24}] [expr {$ys + 3.6}] \
         [expr {$ys + 3.7}] [expr {$ys + 4.0}] $ax
     set lv [dict get $sline vss]
     stub $ax 0.3 [expr {$ys + 3.7}] $lv [expr {$lv + 1.0}]
