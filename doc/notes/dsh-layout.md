@@ -23,7 +23,8 @@ relative to their column.
 | side | devices of each group |
 |---|---|
 | north (top plate) | X switch NMOS, input NMOS, top-plate dummy, then input PMOS and X switch PMOS in one NWell |
-| south (bottom plate) | sampling switch, half-size dummy, return switch |
+| south (bottom plate) | common-mode switch (one finger), return switch |
+| south, on the dummy columns 3 and 9 | each path's across-plates switch, p plate on the north bus and n plate on the south one |
 
 Every MOS is drawn in 5 um fingers with the generator's joined gates. A Metal3 bus over each
 half of a device collects one terminal's strips. Substrate ties run under every NMOS row
@@ -38,25 +39,28 @@ Figures come from the extracted layout unless marked schematic.
 | figure | value | run |
 |---|---|---|
 | DRC (kit's KLayout deck) | no violation | `signoff run signoff/dsh.toml` |
-| LVS | 96 devices and 15 ports match | same |
-| extracted MOS, schematic MOS | 276, 32 (every finger a device) | `make layout` |
+| LVS | 94 devices and 15 ports match | same |
+| extracted MOS, schematic MOS | 154, 30 (every finger a device) | `make layout` |
 | extracted cap_cmim, schematic | 130 (66 shorted dummies), 64 | `make layout` |
-| top-plate capacitance, A+ A- B+ B- (fF) | 184.63, 184.46, 184.63, 184.46 | `make layout` |
-| bottom-plate capacitance, A+ A- B+ B- (fF) | 183.49, 182.48, 182.48, 182.49 | `make layout` |
+| top-plate capacitance, A+ A- B+ B- (fF) | 159.65, 159.65, 159.65, 159.66 | `make layout` |
+| bottom-plate capacitance, A+ A- B+ B- (fF) | 184.86, 184.03, 183.87, 184.04 | `make layout` |
 | largest N+ distance to a substrate tie (LU.b, at most 20 um) | 6.18 um | `make layout` |
-| narrowest space beside a wide line: Metal1, 3, 4, 5 | 5.71, 0.60, 0.34, 0.60 um | `make layout` |
+| narrowest space beside a wide line: Metal1, 3, 4, 5 | 5.71, 0.30, 0.75, 0.60 um | `make layout` |
 | narrowest space beside lines past 10 um, Metal5 (rule 0.6 um) | 0.60 um | `make layout` |
 | A/B offset at X, tt, ss_cold, ff_hot (`ab_offset`, at most 50 uV) | 1.95, 1.55, 1.28 uV | `signoff run signoff/dsh.toml` |
 | top-plate kick, worst plate, same corners | -19.1, -13.3, -27.3 mV | same |
 
-The plate capacitances count every extracted capacitor on the net, to any other net. The
-extraction gives each shorted dummy MOS the diffusion area of its whole net, so the junction
-area of every plate reads about 28 um2 (top) and 15 um2 (bottom) above the drawn one. It is
-the same on all four plates.
+The plate capacitances count every extracted capacitor on the net, to any other net. Magic
+gives the source of a shorted dummy finger either no diffusion or that of its whole net
+(33.6 um2 on one top-plate dummy), which the other devices on the net already carry.
+`layout/merge_fingers.py` now gives such a source the finger's own drain figures, so each
+dummy keeps only its own diffusion (the one-finger top-plate dummy reads 1.7 um2 a side, as
+drawn).
 
 ## Extraction
 
-Magic extracts every finger as its own device, 276 MOS where the schematic has 32, which
+Magic extracts every finger as its own device (276 MOS where the schematic had 32 before the
+across-plates switch), which
 doubles the cost of a chain clock. `layout/merge_fingers.py` merges parallel fingers back
 into one device each (summed width, ng fingers, junction areas kept on their nets) and
 keeps every extracted capacitor. signoff matches that netlist against the schematic and

@@ -1,0 +1,76 @@
+# dsh: A/B offset at X under mismatch
+
+Each path now samples its bottom plates with one NMOS across the pair (bap to ban on p1d,
+bbp to bbn on p2d). Its channel charge leaves into the common mode of the two plates, so the
+kit's per-device length draw (sigma 2 nm whatever the width) no longer lands on one plate
+alone. Two one-finger switches (5 um) to vcms on the same edge set the common mode with
+about a twelfth of the old switch's charge. The per-plate bottom dummies are gone, because
+a dummy on each plate would bring the length draw back onto that plate. The return switches
+(20 um on the drive phase) are unchanged.
+
+The input switch's release reaches CH through the bottom-plate parasitic once the bottom
+plates float. It was treated in three ways:
+
+- p1 and p2 fall, and p1b and p2b rise, more slowly (output NMOS of the true stage and
+  output PMOS of the complement stage cut from 7 um and 9 um to 2 um and 2.5 um). These
+  edges come after p1d and p2d and do not set the sampling instant.
+- The input PMOS is off over the whole input range (Vsg about 0.1 to 0.3 V) and only adds
+  feedthrough, so it was cut from 100 um to 60 um. The NMOS went from 100 um to 70 um.
+- The top-plate dummy takes all of its channel charge from the top plate, so it was cut from
+  25 um to one 5 um finger.
+
+## Sizes
+
+| device | before | now |
+|---|---|---|
+| bottom-plate sampling switch | 60 um to vcms on each plate, 30 um shorted dummy on each plate | 45 um across the plates (9 fingers, equal diffusion on both plates) |
+| common-mode switch | none | 5 um to vcms on each plate |
+| input NMOS and PMOS | 100 um and 100 um | 70 um and 60 um |
+| top-plate dummy | 25 um | 5 um |
+| clkgen p1/p2 falling driver, p1b/p2b rising driver | 7 um NMOS, 9 um PMOS | 2 um NMOS, 2.5 um PMOS |
+
+The half circuit's bottom-plate resistance is half the across switch, about 19 ohm at
+ss_cold against 29 ohm before. The budget freed went to the narrower input NMOS.
+
+## Results on the offset deck
+
+All runs are `signoff sim signoff/dsh.toml dsh_offset --corner tt --samples 4` with the
+folder named below. A seed draws in the order ngspice meets the devices, so a change of the
+netlist ahead of a device deals new draws. Figures of different netlists are distributions,
+not the same samples.
+
+| step | view | seed 1 | seed 2 | seed 3 | seed 4 | folder |
+|---|---|---|---|---|---|---|
+| before (signed-off dsh) | extracted | 200.7 | 101.7 | 72.7 | 172.8 | build/offset_base_tt |
+| 1: across switch 105 um, common-mode switches 5 um, no bottom dummies | schematic | 46.9 | 78.3 | 57.2 | 205.1 | build/offset_s1_tt |
+| 2: plus input NMOS and PMOS 60 um, dummy 5 um, slow top-plate edges | schematic | 0.3 | 49.1 | 32.2 | 72.2 | scratch copy |
+| 2: across switch 45 um, input NMOS 70 um, clkgen drivers 1 um and 1.2 um | schematic | 11.5 | 22.9 | 19.4 | 60.0 | build/offset_s2_tt |
+| 3 and 4: the same, drawn and extracted with the merge fix | extracted | 13.0 | 7.8 | 15.4 | 58.3 | build/offset_s2x_tt |
+| present (clkgen drivers 2 um and 2.5 um) | extracted | 0.6 | 13.4 | 17.0 | 61.3 | build/offset_s2y_tt |
+
+All figures are ab_offset_uv in uV (row at most 50 uV). The nominal run read 0.37 uV before
+and 1.5 to 5.1 uV in the schematic steps. The rows marked scratch copy ran from a copy of
+the project with only cells/dsh.sp or cells/clkgen.sp changed (`-j 1 --schematic`), and the
+following variants of step 2 ran there too. Some were stopped after two or three seeds.
+
+| variant of step 2 (schematic) | seed 1 | seed 2 | seed 3 | seed 4 |
+|---|---|---|---|---|
+| clkgen drivers 1 um and 1.2 um | 10.9 | 45.0 | not run | not run |
+| across switch 35 um | 2.1 | 25.5 | not run | 64.0 |
+| input NMOS and PMOS back to 100 um | 3.1 | 43.9 | 25.7 | not run |
+| no top-plate dummy (new draws) | 29.3 | 14.7 | not run | not run |
+
+The nominal top-plate kick (kick_mv) sized the dummy. With the input NMOS at 60 um, PMOS
+100 um and the slow edges, a 10 um dummy gave +89 mV and 15 um gave +110 mV. With the PMOS
+at 60 um, no dummy gave -56.6 mV and 5 um gave -13.5 mV.
+
+## What is left
+
+Seed 4 stays near 60 uV in every variant, while seeds 1 to 3 dropped from 73 to 201 uV to
+under 20 uV. In that seed the difference of the p and n top-plate kicks is 0.9 to 3.3 mV
+between the paths, against 0.0 to 0.4 mV in the others, so the remaining term still follows
+the input switch's release. The runs above also show a second term that grows with the
+across switch's width (seed 2 of step 2 fell from 49 to 25 uV at 35 um). Its channel charge
+leaves through CH and the input switch, and the two input switches of a path differ in
+resistance, so part of it splits unevenly. The row is not met at tt in seed 4 with this
+revision.
