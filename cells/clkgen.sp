@@ -116,7 +116,7 @@ xp1dtrue1n p1d_t p1d_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xp1dtrue1p p1d_t p1d_g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice the NMOS for equal edges
 xp1dtrue2n p1d p1d_t vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.3 pF in 0.25 ns at tt
 xp1dtrue2p p1d p1d_t vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ PMOS twice the NMOS for equal edges
-xp1dcompn p1db p1d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ from p1d itself, so the dummy turns on only after the switch is off
+xp1dcompn p1db p1d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ from p1d itself, so the PMOS of each X switch opens after its NMOS
 xp1dcompp p1db p1d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS twice the NMOS for equal edges
 
 xp2dtrue1n p2d_t p2d_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as p1d

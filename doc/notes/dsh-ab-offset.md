@@ -64,6 +64,43 @@ The nominal top-plate kick (kick_mv) sized the dummy. With the input NMOS at 60 
 100 um and the slow edges, a 10 um dummy gave +89 mV and 15 um gave +110 mV. With the PMOS
 at 60 um, no dummy gave -56.6 mV and 5 um gave -13.5 mV.
 
+## Sign-off run
+
+`signoff run signoff/dsh.toml -j 2` on the extracted layout (DRC and LVS clean, the planted
+bottom-plate swap caught by LVS) ends in SIGNOFF FAIL on the ab_offset row alone:
+
+| corner | seed 1 | seed 2 | seed 3 | seed 4 |
+|---|---|---|---|---|
+| tt | 0.62 | 13.4 | 17.0 | 61.3 |
+| ss_cold | 4.93 | 18.8 | 11.6 | 52.8 |
+| ff_hot | 0.61 | 2.51 | 12.0 | 36.4 |
+
+## Track time constant
+
+`signoff sim signoff/rxfe.toml track --corner ss_cold -j 1 --out build/track` (extracted dsh)
+gives tau1 = 0.393 ns (row at most 0.5 ns, 0.411 ns before) and model_switch_tau = -6.0 %
+(row -25 to 25 %). The path resistance at rest reads 84.0 ohm, 34.0 ohm of it in the switches.
+The testbench now drives CH A+ and CH A- with opposite AC currents, so the middle of the
+across switch is an AC ground and the probe sees the half circuit.
+
+## Clock generator
+
+With the chain's phase loads, p1 now falls in 0.71 ns (10 to 90 %) and p1b rises in 0.86 ns
+at tt. The later fall of p1 and p2 shortens the non-overlap and the select latch margin by
+about 0.3 ns. From `signoff sim signoff/rxfe.toml clkgen --corner tt,ss_cold,ss_hot,ff_hot
+--samples 4 -j 2 --out build/clkgen` (extracted dsh, the other loads schematic):
+
+| corner | skew (ps) | non-overlap (ns) | advance (ns) | select margin, latch (ns) |
+|---|---|---|---|---|
+| tt | -1.14 | 1.82 | 1.48 | 1.03 |
+| ss_cold | -3.44 | 2.93 | 1.88 | 1.65 |
+| ss_hot | -0.67 | 2.45 | 2.31 | 1.18 |
+| ff_hot | -1.10 | 1.19 | 1.29 | 0.63 |
+| worst of the four seeds, any corner | -5.65 to 3.45 | 1.16 (ff_hot) | 1.29 (ff_hot) | 0.59 (ff_hot) |
+
+The rows hold (non-overlap 1 to 5 ns, advance at least 0.5 ns, skew within 50 ps). The
+non-overlap at ff_hot is closest to its bound, so the drivers were not cut further.
+
 ## What is left
 
 Seed 4 stays near 60 uV in every variant, while seeds 1 to 3 dropped from 73 to 201 uV to
@@ -72,5 +109,13 @@ between the paths, against 0.0 to 0.4 mV in the others, so the remaining term st
 the input switch's release. The runs above also show a second term that grows with the
 across switch's width (seed 2 of step 2 fell from 49 to 25 uV at 35 um). Its channel charge
 leaves through CH and the input switch, and the two input switches of a path differ in
-resistance, so part of it splits unevenly. The row is not met at tt in seed 4 with this
-revision.
+resistance, so part of it splits unevenly. The row is not met at tt and ss_cold in seed 4
+with this revision.
+
+Seed 4 was also the worst seed before the change (172.8 uV) and in every netlist tried since,
+schematic and extracted, although those deal dsh's draws in different orders. The deck's
+divider flop and clkgen come first and get the same draws in all of them. A gain difference
+between the paths would show as an offset with the 0.2 V differential input of the deck, and
+a p1 edge that differs from the p2 edge changes how much of the input NMOS's
+signal-dependent charge stays on the top plate. Rerunning seed 4 with clkgen free of mismatch,
+and with a zero differential input, would separate these. Neither was run.
