@@ -98,6 +98,12 @@ about 0.3 ns. From `signoff sim signoff/rxfe.toml clkgen --corner tt,ss_cold,ss_
 | ff_hot | -1.10 | 1.19 | 1.29 | 0.63 |
 | worst of the four seeds, any corner | -5.65 to 3.45 | 1.16 (ff_hot) | 1.29 (ff_hot) | 0.59 (ff_hot) |
 
+`signoff sim signoff/rxfe.toml ctrlclk --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out
+build/ctrlclk` gives a select margin to ph of at least 51.4 ns and to the latch of at least
+0.62 ns (ff_hot), path_a_first 1, ph_load_checked 1 and no reset misses at every corner.
+The planted fault (p2d's last driver NMOS at 1 um), applied to a copy of the project, moves
+sampling_skew to -384 ps at tt (`signoff sim signoff/rxfe.toml clkgen --corner tt -j 1`).
+
 The rows hold (non-overlap 1 to 5 ns, advance at least 0.5 ns, skew within 50 ps). The
 non-overlap at ff_hot is closest to its bound, so the drivers were not cut further.
 
@@ -117,5 +123,10 @@ schematic and extracted, although those deal dsh's draws in different orders. Th
 divider flop and clkgen come first and get the same draws in all of them. A gain difference
 between the paths would show as an offset with the 0.2 V differential input of the deck, and
 a p1 edge that differs from the p2 edge changes how much of the input NMOS's
-signal-dependent charge stays on the top plate. Rerunning seed 4 with clkgen free of mismatch,
-and with a zero differential input, would separate these. Neither was run.
+signal-dependent charge stays on the top plate. To separate these, the deck of seed 4 at tt
+from the sign-off run (build/signoff/dsh/spec/dsh_offset/tt_sample_4, extracted) was run
+again by ngspice from a copy with both inputs at 0.2 V, and read by benches/dsh_offset.py. It
+gave 151.9 uV, against 61.3 uV with 0.3 V and 0.1 V. The term is therefore not a gain
+difference between the paths. It depends on the input level, which points at the input
+switches' release rather than the clock. The nominal netlist was not run at 0.2 V, and the
+row's deck only checks the 0.3 V and 0.1 V point.
