@@ -128,5 +128,6 @@ from the sign-off run (build/signoff/dsh/spec/dsh_offset/tt_sample_4, extracted)
 again by ngspice from a copy with both inputs at 0.2 V, and read by benches/dsh_offset.py. It
 gave 151.9 uV, against 61.3 uV with 0.3 V and 0.1 V. The term is therefore not a gain
 difference between the paths. It depends on the input level, which points at the input
-switches' release rather than the clock. The nominal netlist was not run at 0.2 V, and the
+switches (their release, or their resistance while the across switch's charge splits)
+rather than the clock. The nominal netlist was not run at 0.2 V, and the
 row's deck only checks the 0.3 V and 0.1 V point.
