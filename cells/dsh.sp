@@ -101,12 +101,11 @@ xxbn tbn p1d xn p1db vdd vss dsh_tgx
 .ends
 
 * INPUT SWITCH
-* NMOS 60 um: about 53 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V, scaled from
-* 32 ohm at 100 um. The across-plates switch leaves 8 ohm in each half circuit, so
-* (50 + 53 + 8) ohm x 4 pF stays under 0.5 ns. The PMOS is nearly off at ss_cold but releases
-* much of the charge at tt, so it is cut to the NMOS's width. Charge that either device leaves
-* on the floating top plate carries its own length draw and reaches CH through the
-* bottom-plate parasitic.
+* NMOS 70 um: about 46 ohm at the top of the swing (0.3 V) at ss, -40 C, 1.08 V, scaled from
+* 32 ohm at 100 um. With half the across-plates switch (19 ohm) the path stays at
+* (50 + 46 + 19) ohm x 4 pF, under 0.5 ns. The PMOS is off over the input range and only
+* adds feedthrough, so it is cut to 60 um. Charge that either device leaves on the floating
+* top plate carries its own length draw and reaches CH through the bottom-plate parasitic.
 .subckt dsh_tgin a g b gb vdd vss
 xn a g b vss sg13_lv_nmos w=70u l=0.13u ng=14 as=13.3p ad=14.8p ps=75.32u pd=85.92u
 xp a gb b vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=11.4p ad=12.9p ps=64.56u pd=75.16u
@@ -115,8 +114,9 @@ xp a gb b vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=11.4p ad=12.9p ps=64.56u pd=75
 * ACROSS-PLATES SAMPLING SWITCH
 * Opens first and sets the sampling instant. One device joins the two bottom plates, so its
 * channel charge splits into the common mode and its length draw does not reach the
-* difference. 105 um is 16.6 ohm at 0.2 V at ss_cold, 8.3 ohm in each half circuit; 21
-* fingers put equal diffusion on both plates.
+* difference. 45 um is about 39 ohm at 0.2 V at ss_cold, 19 ohm in each half circuit. Its
+* charge leaves through CH and the input switches, whose mismatch splits part of it unevenly,
+* so it is kept narrow. 9 fingers put equal diffusion on both plates.
 .subckt dsh_across a g b vss
 xn a g b vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
 .ends
