@@ -107,6 +107,21 @@ sampling_skew to -384 ps at tt (`signoff sim signoff/rxfe.toml clkgen --corner t
 The rows hold (non-overlap 1 to 5 ns, advance at least 0.5 ns, skew within 50 ps). The
 non-overlap at ff_hot is closest to its bound, so the drivers were not cut further.
 
+## In the chain
+
+`signoff sim signoff/rxfe.toml tone --corner tt -j 2 --out build/tone_tt` with the extracted
+dsh, seeds 1 to 4 (the nominal run was stopped before it finished and gave no figures):
+
+| seed | gain (dB) | spur at fs/2 - fin (dBc) | fs/2 line (dBc) | SFDR (dB) |
+|---|---|---|---|---|
+| 1 | 0.193 | 97.6 | 88.9 | 87.2 |
+| 2 | 0.196 | 85.9 | 80.8 | 80.8 |
+| 3 | 0.191 | 95.5 | 89.9 | 88.1 |
+| 4 | 0.198 | 82.1 | 82.6 | 82.1 |
+
+The worst fs/2 line of these seeds was 66.2 dBc before. Other corners, the settle bench
+and the 40-seed record were not run on this revision.
+
 ## What is left
 
 Seed 4 stays near 60 uV in every variant, while seeds 1 to 3 dropped from 73 to 201 uV to
