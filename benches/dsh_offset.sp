@@ -35,7 +35,7 @@ xcin vg xn cap_cmim w=34.55u l=34.55u
 .control
 set num_threads=1
 save xp xn p1d p2d p1 p2 xdut.tap xdut.tan xdut.tbp xdut.tbn
-tran 20p 1.25u
+tran 0.1n 1.25u
 wrdata dsh_offset.dat v(xp) v(xn) v(p1d) v(p2d) v(p1) v(p2) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn)
 .endc
 .end

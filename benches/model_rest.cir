@@ -13,8 +13,9 @@ vres resetb 0 {vdd}
 xclkgen clk ph q1 q1b q1d q1db q2 q2b q2d q2db vdd 0 clkgen
 
 * PATHS AT REST
-* Inputs and vcms at 0.2 V, each input through its own 50 ohm. An AC current across CH sees CH
-* beside Rs + R_TG + R_bottom of the path that tracks. An AC current into X sees the other path's
+* Inputs and vcms at 0.2 V, each input through its own 50 ohm. Opposite AC currents across CH+ and
+* CH- of the path that tracks put the middle of its across-plates switch at AC ground, so each sees
+* CH beside Rs + R_TG + R_bottom of its half circuit. An AC current into X sees the other path's
 * CH with its top plate's parasitics, as it shares charge with CI, in series with its X and
 * return switches; 1 Gohm sets X's DC level. One probe is on at a time, because the other path's
 * probe would drive current through the same CH, and the 36 kV at X would reach the tracking path
@@ -28,6 +29,8 @@ rxp xp rest 1g
 rxn xn rest 1g
 iprobea xdut.bap xdut.tap dc 0 ac {tracka*(1-share)}
 iprobeb xdut.bbp xdut.tbp dc 0 ac {(1-tracka)*(1-share)}
+iprobean xdut.tan xdut.ban dc 0 ac {tracka*(1-share)}
+iprobebn xdut.tbn xdut.bbn dc 0 ac {(1-tracka)*(1-share)}
 iprobex 0 xp dc 0 ac {share}
 
 * PHASES

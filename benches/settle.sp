@@ -12,7 +12,7 @@ vinn sinn 0 pwl(0 0.3 3u 0.3 3.001u 0.1)
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(inp) v(inn)
-tran 0.1n 3.2u
+tran 0.1n 3.2u 0 0.5n
 rusage trantime traniter tranpoints
 write probes.raw
 wrdata settle.dat v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(inp) v(inn)
