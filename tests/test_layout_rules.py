@@ -253,8 +253,9 @@ def test_other_gates_and_shorted_dummies_stay_apart():
     names = [fields[0] for fields in lines if len(fields) > 5 and fields[5].startswith("sg13")]
     assert names == ["X0", "X3", "X4"]
     dummy = dict(field.split("=") for field in next(fields for fields in lines if fields[0] == "X4")[6:])
-    assert float(dummy["ad"].rstrip("p")) == pytest.approx(2.0)
-    assert float(dummy["as"].rstrip("p")) == pytest.approx(2.0)
+    # a shorted dummy's source takes its drain's own diffusion, not the 3p that Magic gave it
+    assert float(dummy["ad"].rstrip("p")) == pytest.approx(1.0)
+    assert float(dummy["as"].rstrip("p")) == pytest.approx(1.0)
 
 
 def test_capacitors_are_kept():
