@@ -146,3 +146,29 @@ difference between the paths. It depends on the input level, which points at the
 switches (their release, or their resistance while the across switch's charge splits)
 rather than the clock. The nominal netlist was not run at 0.2 V, and the
 row's deck only checks the 0.3 V and 0.1 V point.
+
+## Seed 4 by device group
+
+The same seed 4 deck at tt (extracted, from the sign-off run's folder) was run again from
+copies in which one group of devices had its mismatch turned off (`mm_ok=0` on each instance,
+which sets the kit's mismatch sigma of that device to zero), with the deck's 0.1 ns step.
+The same deck with all of them on reads 61.1 uV.
+
+| mismatch turned off | ab_offset (uV) |
+|---|---|
+| clkgen, all 92 MOS | 57.9 |
+| input NMOS (four) | 14.9 |
+| input PMOS (four) | 32.0 |
+| across-plates switches (two) | 33.8 |
+| return switches (four) | 37.8 |
+| top-plate dummies (four) | 41.2 |
+| common-mode switches (four) | 41.5 |
+| X switches (eight) | 45.3 |
+
+clkgen's own mismatch moves the figure by 3 uV only, so the draws of the later devices are
+kept when a device's sigma is set to zero, and the edge mismatch between p1 and p2 is not the
+cause. The input NMOS is the largest single term: with its mismatch gone the seed reads
+14.9 uV, in line with seeds 1 to 3. The terms have both signs, so they do not add up to the
+total. The next attempt is aimed at the input NMOS's release (a release in which less of its
+channel charge reaches the floating bottom plates, or a smaller bottom-plate parasitic),
+judged again on the four seeds at tt and ss_cold.
