@@ -70,8 +70,8 @@ First review
    * - DR6
      - serious
      - CPU time of the sign-off run close to the CI limit.
-     - Four seeds at each corner for spur and supply rejection, psr 160 clocks, seconds per
-       clock measured on the first chain (``doc/cpu.md``).
+     - Four seeds at each corner for spur and supply rejection, psr 160 clocks (60 since
+       SR5), seconds per clock measured on the first chain (``doc/cpu.md``).
      - CI wall time recorded in ``doc/cpu.md``.
    * - DR7
      - minor
@@ -301,3 +301,84 @@ Review of the revision
      - Target 1.0 to 5 ns; the gap ramp of CR7. The iref-referenced ramp current was not
        needed.
      - Project row ``nonoverlap`` at every corner; crossings in ``doc/crossings.md``.
+
+Review of the signed-off chain
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 25
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - SR1
+     - Supply rejection under 40 dB in 2 of 39 seeds at tt and 3 of 40 at ss_cold (38.1 dB,
+       seed 26). The input pair's n-well sat on vdd, so the supply drove both back gates and
+       gate-to-well capacitances, which the kit's per-device length draw makes unequal.
+     - The pair in its own n-well on tail, the well's capacitance in the tail's wire estimate
+       (``doc/notes/ota-input-well.md``). Seed 26 reads 64.4 dB at tt and 63.3 dB at ss_cold;
+       the pair keeps 100 mV or more of Vds - Vdsat at ff_hot and at ff 1.08 V 105 C.
+     - ``supply_rejection`` rows with the spur's four seeds at every corner; ``ota``, ``loop``
+       and ``noise`` benches; the 40-seed record (``doc/seeds40.md``).
+   * - SR2
+     - fs/2 line under 66 dBc in 10 of 40 seeds at tt. Each plate's own bottom-plate switch and
+       dummy left about 0.7 fC of the length draw on it, about 150 uV of A/B offset at X.
+     - One 45 um NMOS across each path's bottom plates, whose charge splits into the common
+       mode, 5 um switches to vcms on the same edge, the per-plate dummies removed
+       (``doc/notes/dsh-ab-offset.md``). tau1 at ss_cold 0.393 ns.
+     - ``dsh_offset`` on four seeds, tone ``fs2_dbc`` and the ``sfdr_mismatch`` row, ``track``
+       at ss_cold, the 40-seed record.
+   * - SR3
+     - ``ab_offset`` and ``sampling_skew`` ran without mismatch, so neither could fail for the
+       cause it guards.
+     - Both rows run with the spur's four seeds at their corners.
+     - ``signoff run``. ``ab_offset`` misses 50 uV in seed 4 at tt and ss_cold and stands in
+       ``signoff/pending`` with its attempts.
+   * - SR4
+     - The model's path parameters came from runs without mismatch, and the offset was added
+       to CH where it had been measured at X, about 5.6 dB low.
+     - A short seeded bench (``model_paths``) reads each path's CH, tau and the A/B difference
+       at X from short decks with the row's seed and converts it to CH by the charge relation
+       (CH/(CH + 2 CI) for equal paths, a known-answer test); ``model_spur`` runs on it with
+       four seeds, and the CD2 fault aims at it (``doc/model.md``).
+     - ``model_paths`` at four corners and four seeds; ``tests/test_model.py``.
+   * - SR5
+     - 316 CPU minutes for a whole ``.ci/run``, about 160 minutes on 2 cores.
+     - psr 60 clocks read through a taper, a 2 ns maximum step in the chain benches, the
+       model's circuit fault on the short seeded bench, the dsh offset deck at a 0.1 ns step and
+       the settle bench at 0.5 ns, each chosen by a side-by-side table (``doc/cpu.md``). The
+       200 CPU-minute target is not reached (``doc/cpu.md`` gives the measured run and the gap).
+     - Fresh-clone ``.ci/run`` with ``/usr/bin/time`` in ``doc/cpu.md``.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 25
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - TR1
+     - The across-plates switch removes only the bottom-plate term; the input switch's release
+       reaches the held voltage through the bottom plate's parasitic.
+     - Top-plate phases fall more slowly (drivers 2 um NMOS and 2.5 um PMOS), input NMOS 70 um
+       and PMOS 60 um, top dummy one 5 um finger. Seeds 1 to 3 read 19 uV or less at every
+       corner; seed 4 reads 61 uV at tt, with the input NMOS's release as its largest term.
+     - ``dsh_offset`` on four seeds at three corners; tone ``fs2_dbc``; the 40-seed record;
+       ``track``.
+   * - TR2
+     - 180 CPU minutes could not be reached, and a seeded model bench on the old deck would
+       have rerun long transients for every seed and fault.
+     - 200 CPU minutes as the target, a cost model in ``doc/cpu.md``, the model bench split into
+       the nominal agreement and the short seeded ``model_paths``, the CD2 fault on the short one.
+     - ``doc/cpu.md``; fresh-clone ``.ci/run``.
+   * - TR3, TR4, TR5
+     - Corner select's gain against its own relation, the wake from power-down and the
+       power-down current.
+     - Carried by the plan for the two modes.
+     - Not built yet: they come with corner select and power-down.

@@ -157,7 +157,40 @@ SFDR within 0.5 dB. The PWL clock edges (`doc/notes/timestep-at-clock-edges.md`)
 `method=gear maxord=2` about 25 % more. Coarser PWL pieces were not tried, because the
 stops of that note came from a 0.19 ns step across an edge.
 
-The settle bench keeps its 0.1 ns step, which sets the resolution of its settling time.
+### Solver, offset deck and settle step
+
+KLU, ngspice's other sparse solver, was run on copies of six of the 2 ns tone folders above
+(tt and ss_cold, nominal and seeds 1 and 2), with `klu` added to the options line. Every run
+wrote the same time points, the sampled outputs of a 20-clock copy agree within 2 nV, and
+the figures agree within 0.02 dB (spur and SFDR) and 0.000002 dB (gain). The transient took
+1 to 4 % less CPU (536 against 542 s at tt nominal, 547 against 570 s at tt seed 1), which
+is too little to be worth a second solver setting beside the noise bench, whose `.noise`
+KLU breaks. It is not used.
+
+The dsh offset deck's 20 ps print step was also its maximum step, 62,500 points for 1.25 us
+and about 2 CPU minutes a run, which the ab_offset row now takes twelve times (four seeds at
+three corners). Copies of the sign-off run's seed folders (extracted dsh, ab_offset_uv in uV)
+with only the step changed:
+
+| run | 20 ps | 0.2 ns | 0.1 ns |
+|---|---|---|---|
+| tt seed 1 | 0.62 | | 4.36 |
+| tt seed 2 | 13.40 | 15.81 | 13.97 |
+| tt seed 4 | 61.25 | 58.84 | 61.09 |
+| ss_cold seed 4 | 52.81 | 52.33 | 52.37 |
+| ff_hot seed 4 | 36.36 | | 34.61 |
+| CPU s a run | about 120 | 25 to 32 | 36 to 39 |
+
+The 0.1 ns step keeps every seed that matters within 1.8 uV, well under the 50 uV row (as an
+fs/2 line within 0.45 dB), and takes about a third of the time, so the deck now runs at
+0.1 ns. Seed 1 at tt is a residue of under 5 uV either way.
+
+The settle bench's 0.1 ns maximum step over its whole 3.2 us is only needed where the output
+settles. A 0.5 ns maximum step with the 0.1 ns print step moves settle_ns by +0.06 ns at tt
+(16.80 to 16.86), +0.06 ns at ss_hot (23.91 to 23.96) and -0.02 ns at ff_hot (17.23 to
+17.20), and takes 78 to 100 s of transient against 142 to 159 s, so the bench runs at 0.5 ns.
+A 2 ns step took 88 s and moved settle_ns by -0.41 ns at tt. These runs are copies of the
+folders of `signoff sim signoff/rxfe.toml settle --corner tt` and `--corner ss_hot,ff_hot`.
 
 ## Sign-off runs before the 2 ns step
 

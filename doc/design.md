@@ -5,8 +5,10 @@
 The input is sampled on the bottom plates of four 4 pF hold capacitors (A+, A-, B+, B-).
 Path A tracks in p1 and drives the shared node X in p2, path B the reverse. The bottom-plate
 switch opens first (p1d, p2d) and fixes the sampling instant; the input TG opens after it,
-so its channel charge goes back to the source. A half-size dummy driven by the complement
-of the bottom-plate phase takes back most of the bottom switch's own charge.
+so its channel charge goes back to the source. Each path's bottom plates are released by one
+NMOS across the pair, whose channel charge splits into the common mode of the two plates, so
+the kit's per-device length draw does not land on one plate alone. Two small switches to vcms
+on the same edge set the common mode (`doc/notes/dsh-ab-offset.md`).
 
 A released hold capacitor that joins X shares charge with CI, whose other plate is the OTA's
 virtual ground:
@@ -45,25 +47,29 @@ NMOS and PMOS devices against level at ss, -40 C, 1.08 V, for L from 0.13 to 1 u
 
 | switch | level | device | on-resistance at ss_cold |
 |---|---|---|---|
-| input TG | 0.10 to 0.30 V | NMOS 100 um and PMOS 100 um, L 0.13 um | NMOS 12 to 32 ohm; the PMOS is off |
-| bottom-plate sampling | 0.20 V | NMOS 60 um, L 0.13 um | 29 ohm |
+| input TG | 0.10 to 0.30 V | NMOS 70 um and PMOS 60 um, L 0.13 um | NMOS 17 to 46 ohm; the PMOS is off |
+| bottom-plate sampling, across the plates | 0.20 V | NMOS 45 um, L 0.13 um | 39 ohm across, 19 ohm a half circuit |
+| bottom-plate common mode | 0.20 V | NMOS 5 um, L 0.13 um | about 350 ohm |
 | bottom-plate return | 0.20 V | NMOS 20 um, L 0.13 um | 88 ohm |
 | X switch | 0.10 to 0.30 V | NMOS 1.5 um and PMOS 1.5 um, L 0.13 um | 1.2 to 2.1 kohm |
 | virtual-ground side of CD | about 0.25 V | NMOS 1 um and PMOS 1 um, L 0.13 um | about 2 kohm |
 | output side of CD, CMFB | 0.45 to 0.65 V | NMOS 2 um and PMOS 4 um, L 0.3 um | about 5 to 8 kohm |
 
 We chose a sampling common mode of 0.20 V. It keeps the input NMOS at about 0.16 V of
-overdrive at the top of the swing at ss_cold, and (50 + 32 + 29) ohm x 4 pF = 0.44 ns stays
-under the 0.5 ns budget. At the output level every L 0.13 um TG is in its dead zone at
+overdrive at the top of the swing at ss_cold. The input NMOS was first sized 100 um for
+(50 + 32 + 29) ohm x 4 pF = 0.44 ns. The across-plates switch halves the bottom-plate
+resistance that each half circuit sees, and that budget went to a 70 um input NMOS, which
+leaves less channel charge to reach the held voltage. At the output level every L 0.13 um TG is in its dead zone at
 ss_cold (350 kohm um for NMOS and 380 kohm um for PMOS at 0.55 V). L 0.3 um has the lowest
 threshold of the lengths swept (reverse short-channel effect), so the output-level TGs use
 it. Against 105 fF and 100 fF their time constant is under 1 ns.
 
 The X switch is the only small one. It is driven by the advanced phase of its path's drive
 (p2d for path A, p1d for path B), so it opens before the bottom-plate return switch and the
-return switch's charge lands on the isolated CH, which the next track overwrites. A 25 um
-NMOS dummy on each top plate, gated by the complement of the track phase, takes back the
-charge that the input NMOS leaves there (`doc/notes/dsh-x-switch.md`). The CD switches open
+return switch's charge lands on the isolated CH, which the next track overwrites. A 5 um
+NMOS dummy on each top plate, gated by the complement of the track phase, takes back part of
+the charge that the input NMOS leaves there (`doc/notes/dsh-x-switch.md`), and the top-plate
+phases fall slowly (0.71 ns at tt), so that more of that charge returns to the source. The CD switches open
 on the advanced phases too, virtual-ground side first.
 
 ## Track bandwidth

@@ -74,7 +74,7 @@ spur. The agreement bench leaves the offsets at zero because they only add lines
 at fs/2, which the gain at 1 MHz does not see.
 
 The track bench checks the model's way of taking the switch time constant against the time
-constant fitted to the held response at ss_cold: 0.380 ns against 0.411 ns, -7.5 %, within
+constant fitted to the held response at ss_cold: 0.369 ns against 0.393 ns, -6.0 %, within
 the project row model_switch_tau of 25 % (`doc/design.md`, track bandwidth).
 
 ## Path bench
