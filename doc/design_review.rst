@@ -382,3 +382,9 @@ Review of the third revision
        power-down current.
      - Carried by the plan for the two modes.
      - Not built yet: they come with corner select and power-down.
+
+Also noted in that review: the input pair's own n-well couples the shared substrate into the
+OTA's tail through about 110 fF, and no bench drives vss. Copies of the psr bench at tt with
+the tone on vss instead of vdd read 51.0 to 66.0 dB over seeds 1 to 4
+(``doc/notes/ota-input-well.md``, "vss driven"), a one-off run outside CI at tt only; no row
+judges it.

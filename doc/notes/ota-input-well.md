@@ -38,3 +38,18 @@ of a run folder with its `.option seed=` changed, and
 `signoff sim signoff/rxfe.toml loop noise --corner tt,ff_hot --samples 0`. The "before" column
 of the psr and loop figures is the previous sign-off run (README, runs A and B). The 40-seed
 record after every change of this revision is in `doc/seeds40.md`.
+
+## vss driven
+The pair's own well couples the substrate into the tail through its 110 fF, and the psr
+bench drives vdd only. Copies of the psr bench's tt folder were run with the 20 mV, 1 MHz
+tone moved from vdd to the block's vss (ctrl's and the core's ground pin on a source, vdd at
+1.2 V DC, the input source, the clock drivers and the 1 pF loads on the bench's ground), read
+by `benches/psr.py` against the vss tone:
+
+| seed (tt) | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| rejection of a vss tone (dB) | 59.4 | 66.0 | 51.0 | 52.9 |
+
+Extracted dsh, the other blocks schematic; 135 to 152 CPU s a run. The models tie each NMOS
+body to vss, so the tone on vss is also a tone on the substrate. This was run at tt with
+seeds 1 to 4 only, once, outside CI; no row judges it.
