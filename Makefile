@@ -85,10 +85,15 @@ seeds40: rtl layout
 	python3 scripts/seeds40.py build/seeds40_tt/spec build/seeds40_ss_cold/spec doc/seeds40.csv build/seeds40_table.md
 
 # transistor points of the passband at tt: the tone bench at other coherent bins
+comma := ,
 PASSBAND := 78125,234375,1015625,2031250,3984375
 
+# The function rows judge 1.015625 MHz only, so sim reports them missed at the other bins and
+# its status is not read; the plot script fails on a run without its gain, and the count of
+# runs is checked.
 passband: rtl layout
-	signoff sim signoff/rxfe.toml tone --corner tt --samples 0 --at fin=$(PASSBAND) --out build/passband
+	-signoff sim signoff/rxfe.toml tone --corner tt --samples 0 --at fin=$(PASSBAND) --out build/passband
+	test $$(ls -d build/passband/spec/tone/tt_fin_* | wc -l) -eq $(words $(subst $(comma), ,$(PASSBAND)))
 	python3 scripts/plot_datasheet.py points build/passband/spec/tone doc/passband_points.csv "make passband"
 
 # long records on the model: a 4096-sample spectrum with the 40 seeds' mismatch, and the passband

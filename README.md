@@ -123,10 +123,15 @@ same seeds (`doc/cpu.md` records its time).
 
 ## Commands
 
-The main job, the tone bench at the typical corner, printing gain, spur, SFDR and the fs/2
-line:
+The main job, the tone bench at the typical corner, nominal, printing gain, spur, SFDR and
+the fs/2 line:
 
     make tone
+
+On a fresh clone it first builds ctrl's RTL for the co-simulation and draws, checks and
+extracts dsh (about 15 s), then runs one 257-clock chain transient on one core. In a fresh
+clone with an empty HOME it took 10.3 minutes of wall time and 10.2 CPU minutes
+(`/usr/bin/time make tone`, on 8 cores with seven other simulations running).
 
 The tests (the measurement code's unit tests, then `signoff run` on every configuration in
 `signoff/`, which first builds ctrl's RTL for the co-simulation and draws, checks and
