@@ -70,8 +70,29 @@ def equivalent_rms(levels_dbc, reference_dbc, reference_size):
     return float(math.sqrt(np.mean(sizes ** 2)))
 
 
+# columns of the table of every run: bench, figure, heading
+SEED_COLUMNS = [("tone", "spur_dbc", "spur"), ("tone", "sfdr_db", "SFDR"), ("tone", "fs2_dbc", "fs/2 line"),
+                ("psr", "rejection_db", "psr")]
+
+
+def seed_table(collected, samples=SAMPLES):
+    """One row a seed, a column a corner and figure, from {(corner, bench): {sample: figures}};
+    a run without the figure reads "none"."""
+    heading = ["seed"] + [f"{corner} {name}" for corner in CORNERS for _, _, name in SEED_COLUMNS]
+    lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    for sample in range(1, samples + 1):
+        cells = [str(sample)]
+        for corner in CORNERS:
+            for bench, figure, _ in SEED_COLUMNS:
+                value = collected.get((corner, bench), {}).get(sample, {}).get(figure)
+                cells.append("none" if value is None else f"{value:.1f}")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(spec_folders, csv_path, table_path):
     rows = []
+    collected = {}
     table = ["| corner | figure | runs | mean | sigma | worst (seed) | bound | below |",
              "|---|---|---|---|---|---|---|---|"]
     with open(csv_path, "w") as handle:
@@ -80,6 +101,7 @@ def main(spec_folders, csv_path, table_path):
         for corner in CORNERS:
             for bench in ("tone", "psr"):
                 found, missing = collect(spec_folders, bench, corner)
+                collected[(corner, bench)] = found
                 for sample, figures in sorted(found.items()):
                     for name in ("gain_db", "spur_dbc", "sfdr_db", "fs2_dbc", "rejection_db"):
                         if name in figures:
@@ -100,7 +122,7 @@ def main(spec_folders, csv_path, table_path):
                 if missing:
                     table.append(f"| {corner} | {bench}: no figures from seeds {', '.join(map(str, missing))} | | | | | | |")
     with open(table_path, "w") as handle:
-        handle.write("\n".join(table) + "\n")
+        handle.write("\n".join(table) + "\n\n" + "\n".join(seed_table(collected)) + "\n")
     print("\n".join(table))
 
 

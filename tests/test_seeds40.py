@@ -69,3 +69,13 @@ def test_tone_bin_of_coherent_frequencies():
     assert tone.tone_bin(3.984375e6) == 51
     with pytest.raises(MeasureError):
         tone.tone_bin(1.0e6)
+
+
+def test_seed_table_puts_each_figure_under_its_corner():
+    collected = {("tt", "tone"): {1: {"spur_dbc": 80.04, "sfdr_db": 70.0, "fs2_dbc": 72.0}},
+                 ("ss_cold", "psr"): {2: {"rejection_db": 65.0}}}
+    lines = seeds40.seed_table(collected, samples=2)
+    assert lines[0] == ("| seed | tt spur | tt SFDR | tt fs/2 line | tt psr | ss_cold spur | ss_cold SFDR | "
+                        "ss_cold fs/2 line | ss_cold psr |")
+    assert lines[2] == "| 1 | 80.0 | 70.0 | 72.0 | none | none | none | none | none |"
+    assert lines[3] == "| 2 | none | none | none | none | none | none | none | 65.0 |"
