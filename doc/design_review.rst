@@ -320,22 +320,25 @@ Review of the signed-off chain
      - The pair in its own n-well on tail, the well's capacitance in the tail's wire estimate
        (``doc/notes/ota-input-well.md``). Seed 26 reads 64.4 dB at tt and 63.3 dB at ss_cold;
        the pair keeps 100 mV or more of Vds - Vdsat at ff_hot and at ff 1.08 V 105 C.
-     - ``supply_rejection`` rows with the spur's four seeds at every corner; ``ota``, ``loop``
-       and ``noise`` benches; the 40-seed record (``doc/seeds40.md``).
+     - ``supply_rejection`` rows with the spur's four seeds at every corner (67.3 dB worst in the
+       fresh-clone run); ``ota``, ``loop`` and ``noise`` benches; the 40-seed record
+       (``doc/seeds40.md``: 64.2 dB or more in all 80 runs at tt and ss_cold).
    * - SR2
      - fs/2 line under 66 dBc in 10 of 40 seeds at tt. Each plate's own bottom-plate switch and
        dummy left about 0.7 fC of the length draw on it, about 150 uV of A/B offset at X.
      - One 45 um NMOS across each path's bottom plates, whose charge splits into the common
        mode, 5 um switches to vcms on the same edge, the per-plate dummies removed
        (``doc/notes/dsh-ab-offset.md``). tau1 at ss_cold 0.393 ns.
-     - ``dsh_offset`` on four seeds, tone ``fs2_dbc`` and the ``sfdr_mismatch`` row, ``track``
-       at ss_cold, the 40-seed record.
+     - ``dsh_offset`` on four seeds, tone ``fs2_dbc`` and the ``sfdr_mismatch`` row (78.2 dB worst
+       in the fresh-clone run), ``track`` at ss_cold, the 40-seed record (fs/2 line 71.1 dBc or
+       more in all 80 runs).
    * - SR3
      - ``ab_offset`` and ``sampling_skew`` ran without mismatch, so neither could fail for the
        cause it guards.
      - Both rows run with the spur's four seeds at their corners.
-     - ``signoff run``. ``ab_offset`` misses 50 uV in seed 4 at tt and ss_cold and stands in
-       ``signoff/pending`` with its attempts.
+     - ``signoff run``. ``ab_offset`` misses 50 uV in seed 4 at tt and ss_cold (61.1 and 52.4 uV)
+       and stands in ``signoff/pending`` with ``out_of_reach`` and its three attempts' records
+       (``doc/attempts/``); ``sampling_skew`` reads -5.6 to 3.5 ps over the seeds.
    * - SR4
      - The model's path parameters came from runs without mismatch, and the offset was added
        to CH where it had been measured at X, about 5.6 dB low.
@@ -349,8 +352,10 @@ Review of the signed-off chain
      - psr 60 clocks read through a taper, a 2 ns maximum step in the chain benches, the
        model's circuit fault on the short seeded bench, the dsh offset deck at a 0.1 ns step and
        the settle bench at 0.5 ns, each chosen by a side-by-side table (``doc/cpu.md``). The
-       200 CPU-minute target is not reached (``doc/cpu.md`` gives the measured run and the gap).
-     - Fresh-clone ``.ci/run`` with ``/usr/bin/time`` in ``doc/cpu.md``.
+       200 CPU-minute target is not reached: the fresh-clone run took 353.3 CPU minutes and
+       49.1 minutes on 8 cores, 176.6 of them in the 20 locked tone runs at about 2.07 s a chain
+       clock (``ci_budget`` in ``signoff/pending``).
+     - Fresh-clone ``.ci/run`` with ``/usr/bin/time`` and its split by bench in ``doc/cpu.md``.
 
 Review of the third revision
 ----------------------------

@@ -33,7 +33,7 @@ extraction. `model/rxfe_model.sv` is the real-number model for top-level simulat
 | pin | direction | level | description |
 |---|---|---|---|
 | inp, inn | input | 0.20 V common mode, 0.4 Vpp differential | signal, driven through 50 ohm a side in the testbenches |
-| outp, outn | output | vcmo common mode, 0.71 V at tt (0.65 to 0.78 V over the corners) | held output; the next stage samples it 5 ns before each rising clk edge |
+| outp, outn | output | vcmo common mode, 0.72 V at tt (0.66 to 0.77 V over the corners, run R) | held output; the next stage samples it 5 ns before each rising clk edge |
 | clk | input | 0 to vdd, 10 MHz, equal phases | master clock; one output sample a period |
 | rst_n | input | 0 to vdd | synchronised reset; the phases keep running while it is low |
 | iref | input | 10 uA into the pin | bias reference current |
@@ -52,74 +52,65 @@ extraction. `model/rxfe_model.sv` is the real-number model for top-level simulat
 ## Results
 
 `doc/datasheet.md` holds every figure with its view and its run, and the tables below agree
-with it. The chain benches simulate dsh from its extraction (merged fingers, `make layout`)
-and the other blocks from their schematics; this is the view named "extracted" below. Block
-benches name their own view. Runs:
+with it. The view named "dsh extracted, others schematic" below is the chain with dsh
+simulated from its drawn and extracted layout (merged fingers, `make layout`) and the other blocks (clkgen, hpnet, ota,
+cmfb, bias) from their schematics with wire estimates; ctrl is co-simulated from its RTL,
+except in the startup and ctrlclk benches, which use `cells/ctrl.sp` from the flow on
+transistors. No figure below comes from a fully drawn chain. Runs:
 
-- A: `signoff sim signoff/rxfe.toml tone psr step settle power loop noise startup --samples 0`
-  (the four corners), with loop and noise run again by
-  `signoff sim signoff/rxfe.toml loop noise --samples 0` after the held-point fix
-  (`doc/notes/held-damping-offset.md`).
-- B: `signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold,ss_hot,ff_hot`, nominal and
-  the rows' four fixed seeds at each corner.
-- C: `signoff sim signoff/rxfe.toml clkgen ctrlclk --corner tt,ss_cold,ss_hot,ff_hot`.
-- D: `signoff sim benches/records.toml refresh ota --samples 0` at the four corners and the
-  crossings (`doc/crossings.md`).
-- E: `signoff run signoff/dsh.toml` (`doc/notes/dsh-layout.md`).
-- F: `signoff sim signoff/rxfe.toml ctrlclk startup --corner tt,ss_cold,ss_hot,ff_hot`, with
-  `cells/ctrl.sp` from the flow.
-- G: `signoff sim signoff/rxfe.toml model --corner tt,ss_cold,ss_hot,ff_hot` (`doc/model.md`).
-- H: `signoff sim signoff/rxfe.toml logic flow`.
-- I: `signoff sim signoff/rxfe.toml track --corner ss_cold` and `--corner tt`.
+- R: `.ci/run` in a fresh clone of a3faf3f with an empty HOME and nothing else running, whose
+  `signoff run` on `signoff/dsh.toml` and `signoff/rxfe.toml` made every four-corner and
+  seeded figure below (`doc/cpu.md` records its time).
 - J: the 40 seeds at tt and ss_cold (`doc/seeds40.md`).
-- K: `make datasheet` and `make passband` at tt.
 
 ### Specification rows
 
 | row | limit | tt | worst of the four corners | met | view | run |
 |---|---|---|---|---|---|---|
-| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 79.3 | 78.5 (ss_cold, seed 4) | yes, stretch too | extracted | B |
-| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 45.0 | 43.9 (ss_hot, seed 4) | yes; stretch missed in 8 of 16 runs | extracted | B |
-| high-pass corner against the capacitor ratio (%) | -10 to 10 | -1.40 | -1.58 (ff_hot) | yes | extracted | A |
-| OTA settling to 0.1 % (ns) | at most 35 | 17.0 | 23.9 (ss_hot) | yes | extracted | A |
-| SFDR (dB) | at least 60 | 93.1 | 74.7 (ff_hot) | yes | extracted | A |
-| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 160.8 | 205.1 (ff_hot) | yes | extracted | A |
-| power (mW) | at most 2.4, at tt | 1.08 | | yes | extracted | K |
-| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.24 | | yes | extracted | A |
-| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.24 | 0.26 (ss_cold) | yes | extracted | A |
-| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 76.1 | 75.4 (ss_cold) | yes | extracted | A |
-| common-mode loop phase margin, the same four states (deg) | at least 45 | 90.1 | 90.1 (tt) | yes | extracted | A |
-| start-up of bias and output common mode (us) | at most 5 | 2.45 | 2.45 (tt, ss_hot, ff_hot) | yes | extracted, ctrl from the flow on transistors | F |
-| model against transistors, gain at 1.000 MHz (dB) | -0.2 to 0.2 | -0.081 | -0.109 (ff_hot) | yes | model and extracted | G |
-| logic bench failures | 0 | 0 | | yes | RTL | H |
-| flow setup and hold slack (ns), routing violations | at least 0, 0 | 43.94, 0.115, 0 | | yes | routed ctrl | H |
+| spur at fs/2 - fin, four seeds (dBc) | at least 55 (stretch 65) | 82.2 (seed 4) | 79.8 (ss_cold, seed 4) | yes, stretch too | dsh extracted, others schematic | R |
+| supply rejection, four seeds (dB) | at least 40 (stretch 50) | 72.9 (seed 4) | 67.3 (ss_cold, seed 4) | yes, stretch too | dsh extracted, others schematic | R |
+| high-pass corner against the capacitor ratio (%) | -10 to 10 | -1.38 | -1.58 (ff_hot) | yes | dsh extracted, others schematic | R |
+| OTA settling to 0.1 % (ns) | at most 35 | 16.9 | 24.0 (ss_hot) | yes | dsh extracted, others schematic | R |
+| SFDR (dB) | at least 60 | 86.1 | 78.4 (ff_hot) | yes | dsh extracted, others schematic | R |
+| output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 160.6 | 199.7 (ff_hot) | yes | dsh extracted, others schematic | R |
+| power (mW) | at most 2.4, at tt | 1.08 | | yes | dsh extracted, others schematic | R |
+| gain at 1.015625 MHz (dB), function_tt | -0.5 to 0.5, at tt | 0.20 | | yes | dsh extracted, others schematic | R |
+| gain at 1.015625 MHz (dB), function | -1 to 1 | 0.20 | 0.21 (ss_cold) | yes | dsh extracted, others schematic | R |
+| differential loop phase margin, worst of phase and gap with and without the next-stage load (deg) | at least 60 | 75.6 | 75.1 (ss_cold) | yes | dsh extracted, others schematic | R |
+| common-mode loop phase margin, the same four states (deg) | at least 45 | 90.8 | 90.8 (tt) | yes | dsh extracted, others schematic | R |
+| start-up of bias and output common mode (us) | at most 5 | 2.45 | 2.45 (tt, ff_hot) | yes | dsh extracted, others schematic, ctrl from the flow | R |
+| model against transistors, gain at 1.000 MHz (dB) | -0.2 to 0.2 | -0.033 | -0.047 (ff_hot) | yes | model, and dsh extracted with others schematic | R |
+| logic bench failures | 0 | 0 | | yes | RTL | R |
+| flow setup and hold slack (ns), routing violations | at least 0, 0 | 43.94, 0.115, 0 | | yes | routed ctrl | R |
 
 ### Project rows
 
 | row | limit | tt | worst of the four corners | view | run |
 |---|---|---|---|---|---|
-| SFDR with the spur's four seeds, the fs/2 line included (dB) | at least 60 | 66.2 (seed 4) | 62.7 (ff_hot, seed 4) | extracted | B |
-| worst OTA Vds - Vdsat over the tone bench's samples (mV) | at least 0 | 116.9 | 78.5 (ss_hot) | extracted | A |
-| select margin, ph settled before the gap opens (ns) | at least 5 | 51.46 | 51.21 (ff_hot) | schematic, ctrl from the flow | F |
-| select margin, latch settled before the gap closes (ns) | at least 0.3 | 1.35 | 0.86 (ff_hot) | schematic, ctrl from the flow | F |
-| path A first after release, load seen, ph misses under reset | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | schematic, ctrl from the flow | F |
-| non-overlap (ns) | 1 to 5 | 2.15 | 1.46 (ff_hot) | schematic | C |
-| bottom-plate advance (ns) | at least 0.5 | 1.24 | 1.02 (ff_hot) | schematic | C |
-| sampling skew A to B (ps) | -50 to 50 | -0.65 | -0.65 (tt) | schematic | C |
-| CD reset residual after one phase (%) | at most 0.1 | 0.0002 | 0.0002 (ss_cold) | schematic | D |
-| CMFB refresh residual after one phase (%) | at most 0.1 | 0.0003 | 0.0004 (ff_hot) | schematic | D |
-| A/B sampled offset at X (uV), signoff/dsh.toml | at most 50 | 1.95 | 1.95 (tt, of tt, ss_cold, ff_hot) | extracted | E |
-| track time constant tau1 (ns), at ss_cold | at most 0.5 | 0.325 | 0.411 (ss_cold) | extracted | I |
-| model's switch time constant against tau1 (%), at ss_cold | -25 to 25 | -9.4 | -7.5 (ss_cold) | extracted | I |
-| model's fs/2 - fin spur with the corner's parameters (dBc) | at least 55 | 83.3 | 82.1 (ff_hot) | model | G |
-| cells/ctrl.sp against the routed netlist | 0 differences | 0 | | routed ctrl | H |
+| SFDR with the spur's four seeds, the fs/2 line included (dB) | at least 60 | 80.8 (seed 2) | 78.2 (ff_hot, seed 4) | dsh extracted, others schematic | R |
+| worst OTA Vds - Vdsat over the tone bench's time samples, nominal (mV) | at least 0 | 116.4 | 78.0 (ss_hot) | dsh extracted, others schematic | R |
+| select margin, ph settled before the gap opens (ns) | at least 5 | 51.76 | 51.45 (ff_hot) | dsh extracted, others schematic, ctrl from the flow | R |
+| select margin, latch settled before the gap closes (ns) | at least 0.3 | 1.03 | 0.62 (ff_hot) | dsh extracted, others schematic, ctrl from the flow | R |
+| path A first after release, load seen, ph misses under reset | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | dsh extracted, others schematic, ctrl from the flow | R |
+| non-overlap (ns) | 1 to 5 | 1.82 | 1.19 (ff_hot) | schematic clkgen, chain loads | R |
+| bottom-plate advance (ns) | at least 0.5 | 1.48 | 1.29 (ff_hot) | schematic clkgen, chain loads | R |
+| sampling skew A to B, four seeds (ps) | -50 to 50 | -2.13 (seed 3) | -5.65 (ss_cold, seed 4); 3.45 the other way | schematic clkgen, chain loads | R |
+| CD reset residual after one phase (%) | at most 0.1 | 0.0002 | 0.0002 (ss_cold) | schematic | R |
+| CMFB refresh residual after one phase (%) | at most 0.1 | 0.0003 | 0.0004 (ff_hot) | schematic | R |
+| A/B sampled offset at X, four seeds at tt, ss_cold, ff_hot (uV), signoff/dsh.toml | at most 50 | 61.1 (seed 4) | 61.1 (tt, seed 4); 52.4 at ss_cold, seed 4 | extracted dsh | R |
+| track time constant tau1 (ns), at ss_cold | at most 0.5 | | 0.393 (ss_cold) | extracted dsh | R |
+| model's switch time constant against tau1 (%), at ss_cold | -25 to 25 | | -6.0 (ss_cold) | extracted dsh | R |
+| model's fs/2 - fin spur, four seeds (dBc) | at least 55 | 80.7 (seed 3) | 79.3 (ff_hot, seed 3) | model, parameters from extracted dsh | R |
+| cells/ctrl.sp against the routed netlist | 0 differences | 0 | | routed ctrl | R |
 
-For a row with seeds, the tt column is the worst of the tt runs. Over 40 seeds at tt and
-ss_cold (run J, `doc/seeds40.md`) the spur and SFDR hold their rows in every seed, the fs/2
-line misses the plan's 66 dBc target in 10 of 40 seeds at tt, and supply rejection falls under
-its 40 dB in 2 of 39 seeds at tt and 3 of 40 at ss_cold (38.1 dB worst), which stands open in
-`signoff/pending`. `signoff run` in `.ci/run` repeats every four-corner run above with the
-same seeds (`doc/cpu.md` records its time).
+For a row with seeds, the tt column is the worst of the tt runs. The A/B offset row misses
+its 50 uV in seed 4 at tt and ss_cold; it stands in `signoff/pending` with the records of
+three attempts (`doc/attempts/`), so `signoff run signoff/dsh.toml` ends in SIGNOFF OPEN, while
+`signoff/rxfe.toml` ends in SIGNOFF PASS. Over 40 seeds at tt and ss_cold (run J) every
+figure holds its limit, its stretch row and the plan's targets in every seed: the spur 75.7
+dBc worst, the fs/2 line and SFDR with mismatch 71.1 dB worst, supply rejection 64.2 dB worst.
+The whole `.ci/run` takes 353 CPU minutes, over the plan's 200 (`ci_budget` in
+`signoff/pending`, `doc/cpu.md`).
 
 ## Commands
 

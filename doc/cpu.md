@@ -35,46 +35,72 @@ A bench costs its clocks a run times its runs times the CPU seconds of a clock a
 corner. A new block or mode states its added clocks and runs, and its seconds a clock from a
 short copy of the tone deck, before it is built.
 
-The seconds below were measured with the 2 ns step on the shared machine (runs of this
-section and of the next, named there). The machine ran 4 to 7 other simulations, and its
-seconds a clock are about 1.5 times those of a machine with nothing else running: the CI
-run of the review (316 CPU minutes on 8 cores) spent 129 CPU minutes on 20 tone runs and 63
-on 16 psr runs, 1.51 and 1.47 s a clock, where today's options take 2.26 (tt) and 2.50
-(ss_cold) s a clock here. The CI column therefore scales the CI run's own minutes by the
-measured ratio of the change (clocks, and seconds a clock of the 2 ns step against today's
-options, 0.92 for the chain).
+### The fresh-clone run of this revision (run R)
 
-| bench | clocks a run | runs in `.ci/run` | CPU s a clock here: tt, ss_cold, ss_hot, ff_hot | CPU min, CI run | CPU min, estimate |
-|---|---|---|---|---|---|
-| tone | 256.6 | 20: four corners, nominal and four seeds | 2.21, 2.24, 2.11, 2.03 | 129 | 119 |
-| psr | 60.6 (160.6 before) | 16: four corners, four seeds | 2.25, 2.00, 1.73, 1.58 | 63 | 22 |
-| startup (transistor ctrl) | 80 | 4 | not run, not run, 3.07, 3.02 | 15 | 14 |
-| model bench (settled transient, held decks, 160-clock chain) | about 240 | 4 | not run | 24 | 24 |
-| CD2 fault (the model bench again) | about 240 | 4 | not run | 24 | 24 |
-| every other check | | | not run | 61 | 60 |
-| whole `.ci/run` | | | | 316 | about 262 |
+`.ci/run` in a fresh clone of a3faf3f, with an empty HOME, `../shared` beside it and nothing
+else running on the 8-core machine, under `/usr/bin/time -v`: 49.1 minutes of wall time and
+353.3 CPU minutes (21,030 s user and 169 s system of every process it started), 719 % CPU on
+average. It ended in SIGNOFF OPEN for dsh (the ab_offset row alone, pending and out of
+reach) and SIGNOFF PASS for rxfe (33 of 33 rows, 3 of 3 faults), exit status 0.
 
-The tone and psr seconds at tt and ss_cold are means of the 2 ns runs of the next section
-(nominal and seeds 1 and 2 for tone, seeds 1 and 2 for psr). The psr seconds at ss_hot and
-ff_hot come from its build/cpu/psr_short runs, and the tone (nominal) and startup seconds at
-ss_hot and ff_hot from
+The split by bench comes from polling /proc once a second during the run and keeping each
+process's own user and system time with its working folder (the run folder of each ngspice);
+the poll saw 349.7 of the 353.3 CPU minutes, and the rest is processes shorter than a second.
+Seconds a clock are the mean of the runs' `Transient analysis time` over their clocks.
 
-    signoff sim signoff/rxfe.toml tone startup --corner ss_hot,ff_hot --samples 0 -j 2 --out build/cpu/hot
+| bench | clocks a run | runs | CPU s a clock: tt, ss_cold, ss_hot, ff_hot | CPU min |
+|---|---|---|---|---|
+| tone (nominal and four seeds) | 256.6 | 20 | 1.98, 2.05, 2.11, 2.14 | 176.6 |
+| psr (four seeds) | 60.6 | 16 | 2.55, 2.70, 2.22, 2.22 | 39.2 |
+| model (settled transient, held decks, 160-clock chain) | about 240 | 4 | | 32.1 |
+| startup (transistor ctrl) | 80 | 4 | 3.55, 3.66, 3.51, 3.50 | 18.9 |
+| noise (settled transient and held .noise) | | 4 | | 11.6 |
+| loop (settled transient and held loop decks) | | 4 | | 11.0 |
+| step | 72 | 4 | 2.25, 2.30, 2.16, 2.00 | 10.5 |
+| ctrlclk | | 4 | | 7.9 |
+| dsh offset deck (signoff/dsh.toml) | 12.5 | 12 | | 7.1 |
+| track (ss_cold) | | 1 | | 6.3 |
+| settle (0.5 ns step) | 32 | 4 | 2.57, 2.36, 2.72, 2.18 | 5.3 |
+| clkgen (nominal and four seeds) | | 20 | | 5.1 |
+| CD2 fault on model_paths | | 16 | | 4.7 |
+| model_paths | | 16 | | 4.5 |
+| clkgen fault | | 16 | | 4.0 |
+| power | 60.5 | 1 | 1.90 | 1.9 |
+| refresh | | 4 | | 1.1 |
+| everything else (pytest, RTL, layout, DRC, LVS, extraction, logic, flow, ctrl fault, posts) | | | | about 5.5 |
+| whole `.ci/run` | | | | 353.3 |
 
-The CI run's 316 CPU minutes held 129 for tone, 63 for psr, 24 for the model bench, 15 for
-startup and about 24 for the CD2 fault's reruns of the model bench. The other 61 minutes
-are the block benches, step, settle, power, loop and noise, the logic and flow benches, the
-dsh layout, its DRC, LVS and extraction, the other two faults and the unit tests. Those were
-not measured bench by bench.
+The 200 CPU-minute target is missed by 153 CPU minutes (77 %), and the 30-minute aim on 8
+cores by 19 minutes. On a 2-core machine the run needs at least 177 minutes of wall time, over
+CI's 120-minute limit: it does not fit such a machine. The reason is the cost of a chain
+clock: the locked tone rows alone are 20 runs of 257 clocks, 176.6 CPU minutes at about 2.07 s
+a clock, 88 % of the whole budget, and every other chain bench adds to it. To fit 200 CPU
+minutes with every row, seed, corner and fault kept, a chain clock must cost about 1.2 s,
+some 45 % less. The tt tone run takes 451 time points and 1,544 Newton iterations a clock, and
+clkgen's 92 MOS are the largest group of the chain's devices; a clock that cheap needs fewer
+devices in the chain or fewer time points a clock, a design change of its own that is not made
+in this revision, so the target stays open in `signoff/pending` (`ci_budget`).
 
-With the 60-clock psr run and the 2 ns step the estimate for the whole `.ci/run` is about
-262 CPU minutes, against 200. The model bench is being split into the nominal agreement and a
-short seeded bench, and the CD2 fault will aim at the short one. That work states its own
-cost, but even with both at no cost the estimate stays at 214 CPU minutes, so the 200-minute
-aim also needs a cheaper chain clock. On 2 cores the estimate is about 135 minutes of wall
-time, over the 120-minute limit, because the chain runs keep both cores busy for nearly all
-of the run. The CI run kept its 8 cores busy 72 % of the time, and at that rate 262 CPU
-minutes take about 45 minutes, against the 30-minute aim.
+### Against the review's run
+
+The review's run (SR5) measured 316 CPU minutes with 129 for the 20 tone runs, 1.51 s a
+clock, and the cost model of the previous version of this page assumed its machine was that
+fast. This run's tone runs took 2.07 s a clock. The 20-clock cpu bench at tt
+(`signoff sim benches/records.toml cpu --corner tt -j 1`), run side by side on this machine on
+the present project and on a worktree of c12a6ba (the design before this revision) with the
+same 2 ns deck, reads 2.19 s a clock for the present design and 2.35 s for the earlier one
+(co-simulated ctrl; 4.07 and 4.30 s with ctrl on transistors). This revision therefore did not
+make a clock dearer. What made the review's run cheaper per clock was not isolated; the CPU
+minutes above are the ones measured here.
+
+| change of this revision | CPU min before | CPU min in run R |
+|---|---|---|
+| psr at 60 clocks through a taper (from 160) | 63 | 39.2 |
+| CD2 fault on the short model_paths bench (from the model bench at four corners) | about 24 | 4.7 |
+| model_paths, the seeded path parameters and model_spur (new) | | 4.5 |
+| dsh offset deck on four seeds at three corners, 0.1 ns step (from nominal at 20 ps) | | 7.1 |
+| sampling_skew with four seeds (clkgen) | | 5.1 |
+| 2 ns maximum step in the chain benches | | (in each bench) |
 
 ## Transient options
 

@@ -24,7 +24,7 @@ fs/2 - fin, which only a mismatch between the two paths can make.
 | pin | direction | level | description |
 |---|---|---|---|
 | inp, inn | input | 0.20 V common mode, 0.4 Vpp differential | signal |
-| outp, outn | output | vcmo common mode, 0.71 V at tt (0.65 to 0.78 V over the corners, run G) | held output; sample it 5 ns before each rising clk edge |
+| outp, outn | output | vcmo common mode, 0.72 V at tt (0.66 to 0.77 V over the corners, run R) | held output; sample it 5 ns before each rising clk edge |
 | clk | input | 0 to vdd, 10 MHz, equal phases | master clock |
 | rst_n | input | 0 to vdd | synchronised reset; the phases keep running while it is low, and path A tracks first after release |
 | iref | input | 10 uA into the pin | bias reference current |
@@ -46,59 +46,63 @@ ss_hot (1.08 V, 105 C, wcs) and ff_hot (1.32 V, 105 C, bcs). Mismatch runs use f
 
 ## Performance
 
-Each figure names its view and its run (listed at the end). "Extracted" is the chain with
-dsh simulated from its drawn and extracted layout and the other blocks from their
-schematics. "Schematic" is a block bench on schematics. "Model" is the real-number model.
+Each figure names its view and its run (listed at the end). "dsh extracted" is the chain with
+dsh simulated from its drawn and extracted layout and the other blocks (clkgen, hpnet, ota,
+cmfb, bias) from their schematics with wire estimates. "Schematic" is a block bench on
+schematics. "Model" is the real-number model.
 
 | parameter | condition | limit | tt | worst of four corners | view | run |
 |---|---|---|---|---|---|---|
-| spur at fs/2 - fin | 1.015625 MHz, 0.4 Vpp, four seeds | at least 55 dBc (65 stretch) | 79.3 dBc | 78.5 dBc (ss_cold, seed 4) | extracted | B |
-| supply rejection | 20 mV at 1 MHz on vdd, four seeds | at least 40 dB (50 stretch) | 45.0 dB | 43.9 dB (ss_hot, seed 4) | extracted | B |
-| high-pass corner against the capacitor ratio | step response | -10 to 10 % | -1.40 % | -1.58 % (ff_hot) | extracted | A |
-| high-pass corner | step response | | 108.3 kHz | | extracted | K |
-| OTA settling to 0.1 % | | at most 35 ns | 17.0 ns | 23.9 ns (ss_hot) | extracted | A |
-| SFDR | 1.015625 MHz, 0.4 Vpp | at least 60 dB | 93.1 dB | 74.7 dB (ff_hot) | extracted | A |
-| SFDR with the spur's four seeds | | at least 60 dB | 66.2 dB | 62.7 dB (ff_hot, seed 4) | extracted | B |
-| output noise, 10 kHz to 5 MHz | .noise estimate plus kT/C | at most 250 uVrms | 160.8 uVrms | 205.1 uVrms (ff_hot) | extracted | A |
-| power | clocks running, tone applied | at most 2.4 mW at tt | 1.08 mW | | extracted | K |
-| gain at 1.015625 MHz | | -0.5 to 0.5 dB at tt, -1 to 1 dB | 0.24 dB | 0.26 dB (ss_cold) | extracted | A |
-| differential loop phase margin | worst of phase and gap, with and without load | at least 60 deg | 76.1 deg | 75.4 deg (ss_cold) | extracted | A |
-| common-mode loop phase margin | the same four states | at least 45 deg | 90.1 deg | 90.1 deg | extracted | A |
-| start-up of bias and output common mode | 1 us supply ramp | at most 5 us | 2.45 us | 2.45 us (tt, ss_hot, ff_hot) | extracted, ctrl from the flow | F |
-| track time constant | held response, 24 to 606 MHz | at most 0.5 ns at ss_cold | 0.325 ns | 0.411 ns (ss_cold, of tt and ss_cold) | extracted | I |
-| track bandwidth | -3 dB of the fitted response | | 485 MHz | 384 MHz (ss_cold, of tt and ss_cold) | extracted | I |
-| aperture time | fitted tau2 | | 0.154 ns | 0.183 ns (ss_cold, of tt and ss_cold) | extracted | I |
-| model's switch time constant against tau1 | (Rs + R_TG + R_bottom) CH at 0.2 V | -25 to 25 % at ss_cold | -9.4 % | -7.5 % (ss_cold, of tt and ss_cold) | extracted | I |
-| model's spur at fs/2 - fin | corner parameters, kT/C noise | at least 55 dBc | 83.3 dBc | 82.1 dBc (ff_hot) | model | G |
-| model against transistors | gain at 1.000 MHz | -0.2 to 0.2 dB | -0.081 dB | -0.109 dB (ff_hot) | model and extracted | G |
-| logic bench | Icarus, reset test and ctrl with the model | 0 failures | 0 | | RTL | H |
-| setup slack | slow and fast Liberty, 5 % derate | at least 0 ns | 43.94 ns | | routed ctrl | H |
-| hold slack | | at least 0 ns | 0.115 ns | | routed ctrl | H |
-| routing violations | | 0 | 0 | | routed ctrl | H |
+| spur at fs/2 - fin | 1.015625 MHz, 0.4 Vpp, four seeds | at least 55 dBc (65 stretch) | 82.2 dBc (seed 4) | 79.8 dBc (ss_cold, seed 4) | dsh extracted | R |
+| supply rejection | 20 mV at 1 MHz on vdd, four seeds | at least 40 dB (50 stretch) | 72.9 dB (seed 4) | 67.3 dB (ss_cold, seed 4) | dsh extracted | R |
+| high-pass corner against the capacitor ratio | step response | -10 to 10 % | -1.38 % | -1.58 % (ff_hot) | dsh extracted | R |
+| high-pass corner | step response | | 108.3 kHz | 108.1 to 108.5 kHz | dsh extracted | R |
+| OTA settling to 0.1 % | | at most 35 ns | 16.9 ns | 24.0 ns (ss_hot) | dsh extracted | R |
+| SFDR | 1.015625 MHz, 0.4 Vpp | at least 60 dB | 86.1 dB | 78.4 dB (ff_hot) | dsh extracted | R |
+| SFDR with the spur's four seeds | the fs/2 line included | at least 60 dB | 80.8 dB (seed 2) | 78.2 dB (ff_hot, seed 4) | dsh extracted | R |
+| output noise, 10 kHz to 5 MHz | .noise estimate plus kT/C | at most 250 uVrms | 160.6 uVrms | 199.7 uVrms (ff_hot) | dsh extracted | R |
+| power | clocks running, tone applied | at most 2.4 mW at tt | 1.08 mW | | dsh extracted | R |
+| gain at 1.015625 MHz | | -0.5 to 0.5 dB at tt, -1 to 1 dB | 0.20 dB | 0.21 dB (ss_cold) | dsh extracted | R |
+| differential loop phase margin | worst of phase and gap, with and without load | at least 60 deg | 75.6 deg | 75.1 deg (ss_cold) | dsh extracted | R |
+| common-mode loop phase margin | the same four states | at least 45 deg | 90.8 deg | 90.8 deg (tt) | dsh extracted | R |
+| start-up of bias and output common mode | 1 us supply ramp | at most 5 us | 2.45 us | 2.45 us (tt, ff_hot) | dsh extracted, ctrl from the flow | R |
+| A/B offset at X | dsh alone, 0.2 V DC input, four seeds at tt, ss_cold, ff_hot | at most 50 uV | 61.1 uV (seed 4) | 61.1 uV (tt, seed 4); 52.4 uV at ss_cold | dsh extracted | R |
+| track time constant | held response, 24 to 606 MHz | at most 0.5 ns at ss_cold | | 0.393 ns (ss_cold) | dsh extracted | R |
+| track bandwidth | -3 dB of the fitted response | | | 403 MHz (ss_cold) | dsh extracted | R |
+| aperture time | fitted tau2 | | | 0.136 ns (ss_cold) | dsh extracted | R |
+| model's switch time constant against tau1 | (Rs + R_TG + R_bottom) CH at 0.2 V | -25 to 25 % at ss_cold | | -6.0 % (ss_cold) | dsh extracted | R |
+| sampling skew A to B | four seeds | -50 to 50 ps | -2.13 ps (seed 3) | -5.65 ps (ss_cold, seed 4) | schematic clkgen, chain loads | R |
+| model's spur at fs/2 - fin | each path's parameters from short decks with the seed, four seeds | at least 55 dBc | 80.7 dBc (seed 3) | 79.3 dBc (ff_hot, seed 3) | model | R |
+| model against transistors | gain at 1.000 MHz | -0.2 to 0.2 dB | -0.033 dB | -0.047 dB (ff_hot) | model and dsh extracted | R |
+| logic bench | Icarus, reset test and ctrl with the model | 0 failures | 0 | | RTL | R |
+| setup slack | slow and fast Liberty, 5 % derate | at least 0 ns | 43.94 ns | | routed ctrl | R |
+| hold slack | | at least 0 ns | 0.115 ns | | routed ctrl | R |
+| routing violations | | 0 | 0 | | routed ctrl | R |
 
-The spur and SFDR over 40 seeds are in the next section. The fs/2 line under mismatch is
-the largest spur in SFDR with seeds. The noise figure is an estimate: ngspice has no
-periodic noise analysis, so the OTA's noise comes from a held-phase .noise counted as
-sampled white noise, and the kT/C terms from the netlist's capacitors.
+The A/B offset of dsh alone misses 50 uV in seed 4 at tt and ss_cold. Its largest term is the
+input NMOS's release; three recorded attempts (`doc/attempts/`) left it out of reach, and it
+stands open in `signoff/pending`. In the chain the fs/2 line that it stands for holds 71.1 dBc
+or more in all 40 seeds (next section). The noise figure is an estimate: ngspice has no
+periodic noise analysis, so the OTA's noise comes from a held-phase .noise counted as sampled
+white noise, and the kT/C terms from the netlist's capacitors.
 
 ## Distributions over 40 seeds
 
-Run J (`make seeds40`, `doc/seeds40.md`), extracted, seeds 1 to 40:
+Run J (`doc/seeds40.md`, the tone and psr benches, seeds 1 to 40), extracted:
 
 | figure | corner | mean | sigma | worst (seed) | limit | seeds below |
 |---|---|---|---|---|---|---|
-| spur at fs/2 - fin (dBc) | tt | 83.2 | 7.1 | 72.8 (7) | 55 (65 stretch) | 0 |
-| spur at fs/2 - fin (dBc) | ss_cold | 86.1 | 7.2 | 74.4 (30) | 55 (65 stretch) | 0 |
-| SFDR (dB) | tt | 71.3 | 6.9 | 61.4 (37) | 60 | 0 |
-| SFDR (dB) | ss_cold | 75.5 | 6.7 | 65.9 (37) | 60 | 0 |
-| fs/2 line (dBc) | tt | 72.3 | 8.9 | 61.4 (37) | 66, the plan's target | 10 |
-| fs/2 line (dBc) | ss_cold | 76.6 | 8.5 | 65.9 (37) | 66, the plan's target | 1 |
-| supply rejection (dB) | tt, 39 seeds | 50.4 | 7.7 | 38.9 (26) | 40 (50 stretch) | 2 (20 under 50) |
-| supply rejection (dB) | ss_cold | 49.5 | 8.0 | 38.1 (26) | 40 (50 stretch) | 3 (24 under 50) |
+| spur at fs/2 - fin (dBc) | tt | 89.0 | 8.1 | 76.2 (24) | 55 (65 stretch) | 0 |
+| spur at fs/2 - fin (dBc) | ss_cold | 87.9 | 8.9 | 75.7 (24) | 55 (65 stretch) | 0 |
+| SFDR (dB) | tt | 81.7 | 4.5 | 71.1 (36) | 60 | 0 |
+| SFDR (dB) | ss_cold | 81.3 | 2.3 | 74.6 (36) | 60 | 0 |
+| fs/2 line (dBc) | tt | 86.3 | 10.8 | 71.1 (36) | 66, the plan's target | 0 |
+| fs/2 line (dBc) | ss_cold | 89.4 | 9.6 | 74.6 (36) | 66, the plan's target | 0 |
+| supply rejection (dB) | tt | 77.4 | 5.8 | 68.3 (19) | 40 (50 stretch) | 0 |
+| supply rejection (dB) | ss_cold | 72.9 | 4.7 | 64.2 (19) | 40 (50 stretch) | 0 |
 
-Supply rejection misses its 40 dB in 5 of the 79 seeded runs, always at the 1 MHz line
-itself, while the four seeds of CI meet it (43.9 dB worst). This is open. Seed 16 of the psr
-bench at tt stopped with "timestep too small" and gave no figure.
+Every one of the 160 runs gave its figures, and every figure holds its limit, its stretch row
+and the plan's targets in every seed.
 
 ![spur, SFDR and supply rejection over 40 seeds](seeds40.png)
 
@@ -116,9 +120,9 @@ The output spectrum of the transistor chain over the last 128 clocks, and of the
 
 ![output spectrum, model](model_spectrum.png)
 
-In the model's record (run L) the spur at fs/2 - fin reads 79.1 dBc, the fs/2 line 67.9 dBc
-and the kT/C noise 93.6 uVrms from 0 to 5 MHz. The equivalent mismatch behind it is 0.143 %
-of CH between the paths and 272 uV between their offsets (`doc/model.md`).
+In the model's record (run L) the spur at fs/2 - fin reads 84.4 dBc, the fs/2 line 80.3 dBc
+and the kT/C noise 93.6 uVrms from 0 to 5 MHz. The equivalent mismatch behind it is 0.078 %
+of CH between the paths and 68 uV between their offsets, from run J (`doc/model.md`).
 
 The step response decays with the corner that CF and CD set. The first samples after the
 step rise through the charge-sharing pole of CH and CI.
@@ -131,7 +135,7 @@ Sampling Circuit" (section 2 and Appendix I).
 
 ![track response](track_bandwidth.png)
 
-The drawn dsh with its common-centroid cap_cmim array, DRC and LVS clean (run E).
+The drawn dsh with its common-centroid cap_cmim array, DRC and LVS clean (run R).
 
 ![dsh layout](dsh_layout.png)
 
@@ -139,11 +143,11 @@ The drawn dsh with its common-centroid cap_cmim array, DRC and LVS clean (run E)
 
 | block | power at tt | from |
 |---|---|---|
-| OTA | 0.920 mW (766 uA) | bias bench, OTA held at its output common mode, schematic, run K |
+| OTA | 0.927 mW (772 uA) | bias bench, OTA held at its output common mode, schematic, run K |
 | bias and references | 0.112 mW (94 uA) | bias bench, schematic, run K |
-| clkgen with its phase loads | 0.033 mW | clkgen bench, schematic, run K |
+| clkgen with its phase loads | 0.029 mW | clkgen bench, schematic with the extracted dsh's phase loads, run K |
 | ctrl, CMFB switching, reference input | 0.012 mW | the rest of the total |
-| total | 1.077 mW | power bench, extracted, run K |
+| total | 1.080 mW | power bench, dsh extracted, run R |
 
 ## Real-number model
 
@@ -156,37 +160,32 @@ as logic. `+rxfe_params=FILE` loads a corner's parameters, which the model bench
 
 ## Runs
 
-- A: `signoff sim signoff/rxfe.toml tone psr step settle power loop noise startup --samples 0`
-  at the four corners, loop and noise again after the held-point fix (README).
-- B: `signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold,ss_hot,ff_hot`, nominal and
-  the four fixed seeds.
-- E: `signoff run signoff/dsh.toml`.
-- F: `signoff sim signoff/rxfe.toml ctrlclk startup --corner tt,ss_cold,ss_hot,ff_hot`, with
-  `cells/ctrl.sp` from the flow.
-- G: `signoff sim signoff/rxfe.toml model` at the four corners.
-- H: `signoff sim signoff/rxfe.toml logic flow`.
-- I: `signoff sim signoff/rxfe.toml track --corner ss_cold` and `--corner tt`.
-- J: `make seeds40`.
-- K: `signoff sim signoff/rxfe.toml bias clkgen power step --corner tt --samples 0`, and
-  `make passband` for the transistor points of the passband.
-- L: `make model-long MODEL_RUN=build/model4/spec/model/tt`, with run G's tt parameters and
-  run J's seeds.
-- M: `.ci/run` in a fresh clone of c910eb1 with an empty HOME: `signoff run` on both
-  configurations ended in SIGNOFF PASS, and repeated every four-corner row above with the same
-  figures (the model's spur read 82.0 dBc at ff_hot against 82.1 in run G).
+- R: `.ci/run` in a fresh clone of a3faf3f with an empty HOME and nothing else running:
+  `signoff run signoff/dsh.toml` (SIGNOFF OPEN, the ab_offset row alone, pending and out of
+  reach) and `signoff run signoff/rxfe.toml` (SIGNOFF PASS, 33 of 33 rows, 3 of 3 faults), 49.1
+  minutes and 353 CPU minutes on 8 cores (`doc/cpu.md`).
+- J: `signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold --samples 40 -j 7`, the
+  runs of `make seeds40` (`doc/seeds40.md`).
+- K: `signoff sim signoff/rxfe.toml bias clkgen --corner tt --samples 0`, and `make passband`
+  for the transistor points of the passband and the tone spectrum.
+- L: `make model-long MODEL_RUN=build/signoff/rxfe/spec/model/tt`, with run R's tt parameters
+  and run J's seeds.
+- The step response plot is drawn from run R's step bench at tt.
 
 ## Not run
 
 - Only dsh is drawn. The other blocks are simulated from their schematics with estimated wire
   loads, and ctrl from its routed netlist without the route's parasitics.
-- The crossings of the ranges (`doc/crossings.md`) were run with the hand-written ctrl, and
-  not again with the routed one. The model, track and passband benches were not run there.
-- The track bench ran at tt and ss_cold only, the passband's transistor points at tt only,
+- The crossings of the ranges (`doc/crossings.md`) were run on an earlier revision, before the
+  OTA pair's own well and the across-plates switch, and not again on this one.
+- The track bench ran at ss_cold only in run R, the passband's transistor points at tt only,
   and the 40 seeds at tt and ss_cold only; ss_hot and ff_hot have the four seeds of CI.
+- Supply rejection with the tone on vss instead of vdd ran once at tt on seeds 1 to 4 (51.0 to
+  66.0 dB, `doc/notes/ota-input-well.md`); no row judges it.
 - The model has no OTA noise, slew or distortion, so its spectrum shows kT/C noise and path
   mismatch only. Its mismatch in the long spectrum is one sigma of an equivalent CH and offset
   mismatch scaled from the 40 seeds' spur and fs/2 line, not the devices' own mismatch.
 - Power by block comes from the block benches, not from a split of the chain's supply current.
 - The noise row is an estimate from .noise and kT/C, since ngspice has no periodic noise
   analysis; no transient noise was run.
-- The supply rejection's stretch row of 50 dB is missed in 8 of the 16 seeded CI runs.
+- The whole `.ci/run` takes 353 CPU minutes against the plan's 200 (`doc/cpu.md`).

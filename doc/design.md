@@ -205,7 +205,8 @@ schematics.
 - The input common mode recovers with a time constant of about 3.5 us after start-up
   (`doc/notes/input-common-mode.md`).
 - A whole-chain transient costs a few seconds of CPU a clock (`doc/cpu.md`).
-- Under mismatch, supply rejection falls under 40 dB in about 6 % of seeds at tt and ss_cold
-  (38.1 dB worst), at the 1 MHz line, and the fs/2 line misses its 66 dBc target in a quarter
-  of the seeds at tt (`doc/seeds40.md`). The four CI seeds meet both rows.
+- The A/B offset at X of dsh alone reads 61 uV at tt and 53 uV at ss_cold in seed 4, over the
+  `ab_offset` row's 50 uV, with the input NMOS's release as its largest term
+  (`doc/notes/dsh-ab-offset.md`, open in `signoff/pending`). In the chain the fs/2 line still
+  holds 71.1 dBc or more in all 40 seeds at tt and ss_cold (`doc/seeds40.md`).
 - The real-number model reads 0.07 to 0.11 dB under the transistors at 1 MHz (`doc/model.md`).

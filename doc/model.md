@@ -113,33 +113,36 @@ of drives D still moves by 0.4 to 6.0 uV (x_offset_drift_uv), at most 8 % of D (
 sample 3). At tt seed 1 the long deck settles to -200.3 uV, 3.2 uV beyond the pair before the
 last and 0.3 uV beyond the last.
 
-Run: `signoff sim signoff/rxfe.toml model_paths --corner tt,ss_cold,ss_hot,ff_hot --samples 4
--j 2 --out build/model_paths` (model, with the extracted dsh and the other blocks schematic in
-the decks). 16 runs took 187 s of wall time and 362 CPU seconds, about 23 CPU seconds a run.
+Run R (`doc/datasheet.md`): the fresh-clone `.ci/run`, whose `signoff run signoff/rxfe.toml`
+runs the path bench at the four corners with seeds 1 to 4 (model, with the extracted dsh and
+the other blocks schematic in the decks). Its 16 runs took 4.5 CPU minutes, about 17 CPU
+seconds a run.
 
 | corner | sample | spur (dBc) | fs/2 line (dBc) | D at X (uV) | offset on CH (uV) | CH A/B (%) | skew (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 89.8 | 65.6 | -201.0 | -380.3 | 0.018 | -3.8 |
-| tt | 2 | 94.7 | 71.1 | -102.3 | -193.5 | -0.038 | 4.1 |
-| tt | 3 | 79.8 | 72.3 | -71.8 | -135.8 | 0.035 | 0.7 |
-| tt | 4 | 89.3 | 66.2 | -171.7 | -324.9 | 0.020 | 5.2 |
-| ss_cold | 1 | 91.1 | 71.3 | -109.4 | -207.0 | 0.018 | -1.9 |
-| ss_cold | 2 | 93.6 | 74.6 | -69.2 | -131.0 | -0.039 | 2.9 |
-| ss_cold | 3 | 80.5 | 77.2 | -37.1 | -70.2 | 0.035 | 4.0 |
-| ss_cold | 4 | 90.9 | 70.7 | -102.1 | -193.1 | 0.020 | 4.7 |
-| ss_hot | 1 | 89.9 | 70.7 | -119.9 | -226.9 | 0.006 | -4.5 |
-| ss_hot | 2 | 94.1 | 75.1 | -66.0 | -124.8 | -0.040 | 4.1 |
-| ss_hot | 3 | 79.3 | 76.3 | -39.1 | -73.9 | 0.042 | -0.6 |
-| ss_hot | 4 | 89.8 | 70.1 | -108.8 | -205.9 | 0.020 | 10.9 |
-| ff_hot | 1 | 88.3 | 62.2 | -294.6 | -557.4 | 0.022 | -4.0 |
-| ff_hot | 2 | 93.9 | 69.6 | -122.4 | -231.6 | -0.039 | 6.4 |
-| ff_hot | 3 | 78.8 | 69.7 | -99.8 | -188.9 | 0.035 | -0.3 |
-| ff_hot | 4 | 87.9 | 62.6 | -262.2 | -496.1 | 0.020 | 6.1 |
+| tt | 1 | 88.3 | 88.4 | -1.7 | -3.3 | -0.026 | -3.4 |
+| tt | 2 | 85.5 | 90.3 | -14.4 | -27.3 | 0.037 | 5.3 |
+| tt | 3 | 80.7 | 82.0 | -14.2 | -26.8 | 0.022 | -0.9 |
+| tt | 4 | 88.9 | 75.5 | 61.6 | 116.5 | 0.034 | 5.4 |
+| ss_cold | 1 | 88.2 | 85.7 | 5.6 | 10.7 | -0.026 | -5.3 |
+| ss_cold | 2 | 86.6 | 85.8 | -21.3 | -40.4 | 0.037 | 2.8 |
+| ss_cold | 3 | 80.9 | 83.6 | -11.7 | -22.1 | 0.022 | 3.6 |
+| ss_cold | 4 | 89.9 | 77.0 | 51.8 | 98.0 | 0.034 | 5.2 |
+| ss_hot | 1 | 86.7 | 85.1 | 3.3 | 6.3 | -0.035 | -3.8 |
+| ss_hot | 2 | 85.4 | 92.1 | -12.7 | -24.1 | 0.034 | 5.3 |
+| ss_hot | 3 | 80.2 | 82.0 | -13.2 | -24.9 | 0.015 | 1.0 |
+| ss_hot | 4 | 88.5 | 77.7 | 48.6 | 91.9 | 0.029 | 6.0 |
+| ff_hot | 1 | 87.8 | 85.9 | -0.1 | -0.1 | -0.026 | -2.5 |
+| ff_hot | 2 | 85.2 | 92.3 | 4.4 | 8.3 | 0.034 | 5.8 |
+| ff_hot | 3 | 79.3 | 85.2 | -2.8 | -5.3 | 0.023 | 0.2 |
+| ff_hot | 4 | 87.5 | 80.6 | 35.6 | 67.4 | 0.033 | 4.8 |
 
-The row model_spur is 55 dBc in every sample. The spur at fs/2 - fin stays at 78.8 dBc or
-above, set by the CH and tau differences and the skew, while the offsets appear in the fs/2
-line (62.2 to 77.2 dBc), which no row of the model judges. The A/B offsets here are those
-of today's dsh, before its bottom plates are released across the pair.
+The row model_spur is 55 dBc in every sample: the model's spur at fs/2 - fin stays at 79.3 dBc
+or above, set by the CH and tau differences and the skew. The offsets show in the fs/2 line
+(75.5 to 92.3 dBc), which no row of the model judges. D at X follows the dsh offset deck of
+the same seed and corner (61.6 against 61.1 uV at tt seed 4, 51.8 against 52.4 uV at ss_cold
+seed 4, `doc/notes/dsh-ab-offset.md`). Before the bottom plates were released across the pair,
+D at tt read -201.0, -102.3, -71.8 and -171.7 uV in seeds 1 to 4.
 
 The planted fault `tests/faults/hpnet_cd2_unit.patch` draws CD2 with the 250 fF unit of CH.
 The path bench then reads cd2 = 250 fF and the model's spur falls to 32.27 to 32.29 dBc in
@@ -151,25 +154,21 @@ seconds). The other corners were not run with the fault.
 
 The agreement bench runs the model and the chain (extracted dsh, the other blocks schematic,
 ctrl co-simulated) with 1.000 MHz at 0.4 Vpp differential for 160 clocks, and compares the
-gains over the last 100 clocks. Run: `signoff sim signoff/rxfe.toml model --corner
-tt,ss_cold,ss_hot,ff_hot` (run G of the datasheet), about 10 CPU minutes a corner. The model
-spur column is from that run, before the spur moved to the path bench. It is set by the
-model's kT/C noise, since the nominal paths differ only by the clkgen deck's skew of about
-1 ps.
+gains over the last 100 clocks. Run R (the fresh-clone `.ci/run`, `doc/datasheet.md`) ran it
+at the four corners, 32.1 CPU minutes in all, about 8 a corner.
 
-| corner | model (dB) | transistors (dB) | difference (dB) | loop gain | tau_ota (ns) | tau_a (ns) | model spur (dBc) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.186 | 0.267 | -0.081 | 55.3 | 1.47 | 0.295 | 83.3 |
-| ss_cold | 0.204 | 0.281 | -0.077 | 61.3 | 1.04 | 0.381 | 85.0 |
-| ss_hot | 0.157 | 0.226 | -0.069 | 47.1 | 1.68 | 0.391 | 82.9 |
-| ff_hot | 0.159 | 0.268 | -0.109 | 48.2 | 1.69 | 0.258 | 82.1 |
+| corner | model (dB) | transistors (dB) | difference (dB) | loop gain | tau_ota (ns) | tau_a (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.192 | 0.225 | -0.033 | 57.3 | 1.45 | 0.288 |
+| ss_cold | 0.208 | 0.237 | -0.029 | 62.7 | 1.02 | 0.369 |
+| ss_hot | 0.162 | 0.191 | -0.030 | 48.3 | 1.67 | 0.379 |
+| ff_hot | 0.164 | 0.211 | -0.047 | 49.4 | 1.71 | 0.253 |
 
-After the split the agreement bench was run again at tt alone (`signoff sim signoff/rxfe.toml
-model --corner tt -j 1 --out build/model_tt`, 595 s of wall time and 595 CPU seconds): model
-0.186 dB, difference -0.081 dB, as before. The other three corners were not run again, because
-the bench's gain is computed as before and only the offset deck and the tone run left it.
+This is run R, the present design. Before the OTA pair's own well and the across-plates
+switch, the same bench read -0.069 to -0.109 dB (-0.081 dB at tt).
 
-The row is -0.2 to 0.2 dB. The model reads 0.07 to 0.11 dB low at every corner. The
+The row is -0.2 to 0.2 dB. The model reads 0.03 to 0.05 dB low at every corner (0.07 to 0.11
+dB before this revision). The
 parasitic capacitance on the hold capacitors' plates (the switches' junctions, not in the
 netlist's capacitor list) samples with CH and is the likely cause: the track bench measures
 4.36 pF across CH at tt against 4.00 pF drawn, and 9 % more CH raises the ideal gain at
@@ -213,28 +212,29 @@ capacitor corner. It runs in the logic bench with the reset test.
 
 ## Long records
 
-`make model-long MODEL_RUN=build/model4/spec/model/tt` (run L) runs the model with the tt
-parameters of run G. The mismatch comes from the 40 seeds at tt (run J): a line grows in
-proportion to its mismatch, so one model run with 1 % more CH in one path (62.3 dBc at
-fs/2 - fin) and one with 1 mV between the paths' offsets (56.6 dBc at fs/2) scale each seed's
-spur and fs/2 line to an equivalent mismatch. Their rms over the 40 seeds is 0.143 % of CH and
-272 uV, and the long spectrum takes one sigma of each, split evenly between the paths.
+`make model-long MODEL_RUN=build/signoff/rxfe/spec/model/tt` (run L) runs the model with the
+tt parameters of run R's agreement bench. The mismatch comes from the 40 seeds at tt (run J): a
+line grows in proportion to its mismatch, so one model run with 1 % more CH in one path
+(62.3 dBc at fs/2 - fin) and one with 1 mV between the paths' offsets (56.6 dBc at fs/2)
+scale each seed's spur and fs/2 line to an equivalent mismatch. Their rms over the 40 seeds
+is 0.078 % of CH and 68 uV (0.143 % and 272 uV before this revision), and the long spectrum
+takes one sigma of each, split evenly between the paths.
 
 | figure, 4096 samples at 1.015625 MHz, 0.4 Vpp | model |
 |---|---|
-| spur at fs/2 - fin | 79.1 dBc |
-| fs/2 line | 67.9 dBc |
-| SFDR | 67.9 dB |
+| spur at fs/2 - fin | 84.4 dBc |
+| fs/2 line | 80.3 dBc |
+| SFDR | 80.3 dB |
 | kT/C noise over 0 to 5 MHz | 93.6 uVrms |
 
-The passband from 10 kHz to 5 MHz (noise off) lies 0.09 to 0.19 dB under the ideal charge
-model, the most (0.17 to 0.19 dB) from 200 kHz to 4 MHz. Against the
-transistor chain at tt (`make passband`, run K) the model reads low by 0.02 to 0.12 dB:
+The passband from 10 kHz to 5 MHz (noise off) lies 0.09 to 0.18 dB under the ideal charge
+model, the most from 200 kHz to 4 MHz. Against the transistor chain at tt (`make passband`,
+run K) the model is within 0.05 dB:
 
 | input (kHz) | transistors (dB) | model (dB) | difference (dB) |
 |---|---|---|---|
-| 78.1 | -3.444 | -3.480 | -0.036 |
-| 234.4 | 0.323 | 0.290 | -0.033 |
-| 1015.6 | 0.245 | 0.163 | -0.082 |
-| 2031.2 | -1.519 | -1.639 | -0.120 |
-| 3984.4 | -4.007 | -4.025 | -0.018 |
+| 78.1 | -3.467 | -3.476 | -0.009 |
+| 234.4 | 0.300 | 0.296 | -0.005 |
+| 1015.6 | 0.202 | 0.169 | -0.034 |
+| 2031.2 | -1.583 | -1.634 | -0.050 |
+| 3984.4 | -4.058 | -4.020 | 0.037 |

@@ -67,7 +67,10 @@ at 60 um, no dummy gave -56.6 mV and 5 um gave -13.5 mV.
 ## Sign-off run
 
 `signoff run signoff/dsh.toml -j 2` on the extracted layout (DRC and LVS clean, the planted
-bottom-plate swap caught by LVS) ends in SIGNOFF FAIL on the ab_offset row alone:
+bottom-plate swap caught by LVS) misses on the ab_offset row alone (with the deck's 20 ps
+step of that time; the fresh-clone CI run at the 0.1 ns step reads 61.1 uV at tt and 52.4 uV
+at ss_cold in seed 4). The row stands in `signoff/pending` and carries `out_of_reach` with the
+three attempts' records in `doc/attempts/`, so the run ends in SIGNOFF OPEN:
 
 | corner | seed 1 | seed 2 | seed 3 | seed 4 |
 |---|---|---|---|---|
