@@ -47,10 +47,10 @@ Figures come from the extracted layout unless marked schematic.
 | largest N+ distance to a substrate tie (LU.b, at most 20 um) | 6.18 um | `make layout` |
 | narrowest space beside a wide line: Metal1, 3, 4, 5 | 5.71, 0.30, 0.75, 0.60 um | `make layout` |
 | narrowest space beside lines past 10 um, Metal5 (rule 0.6 um) | 0.60 um | `make layout` |
-| A/B offset at X, seeds 1 to 4 (`ab_offset`, at most 50 uV), tt | 0.62, 13.4, 17.0, 61.3 uV | `signoff run signoff/dsh.toml -j 2` |
-| same, ss_cold | 4.93, 18.8, 11.6, 52.8 uV | same |
-| same, ff_hot | 0.61, 2.51, 12.0, 36.4 uV | same |
-| top-plate kick, worst plate and seed, tt, ss_cold, ff_hot | -16.5, -14.9, -27.1 mV | same |
+| A/B offset at X, seeds 1 to 4 (`ab_offset`, at most 50 uV), tt | 4.36, 14.0, 17.1, 61.1 uV | `signoff run signoff/dsh.toml` in the fresh-clone `.ci/run` (run R), 0.1 ns step |
+| same, ss_cold | 5.81, 18.3, 11.5, 52.4 uV | same |
+| same, ff_hot | 0.23, 5.58, 12.1, 34.6 uV | same |
+| top-plate kick, worst plate and seed, tt, ss_cold, ff_hot | -16.4, -14.8, -27.0 mV | same |
 
 The plate capacitances count every extracted capacitor on the net, to any other net. Magic
 gives the source of a shorted dummy finger either no diffusion or that of its whole net
