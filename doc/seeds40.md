@@ -35,7 +35,9 @@ runs of the datasheet):
 
 All 160 runs gave figures. A seed draws mismatch in the order that ngspice meets the devices,
 so these seeds match CI's seeds 1 to 4 only while the netlist ahead of the analog devices is
-unchanged.
+unchanged. Here they do: the tt spur of seeds 1 to 4 reads 96.4, 85.9, 97.5 and 82.2 dBc in
+this record and 96.40, 85.91, 97.54 and 82.18 dBc in the fresh-clone CI run (run R of
+`doc/datasheet.md`).
 
 | seed | tt spur | tt SFDR | tt fs/2 line | tt psr | ss_cold spur | ss_cold SFDR | ss_cold fs/2 line | ss_cold psr |
 |---|---|---|---|---|---|---|---|---|
