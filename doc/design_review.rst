@@ -387,6 +387,11 @@ Review of the third revision
        power-down current.
      - Carried by the plan for the two modes.
      - Not built yet: they come with corner select and power-down.
+   * - TR6
+     - README and datasheet claimed a true staircase; the drawn input switches couple the
+       input onto held plates.
+     - Both now say an input step moves the held output slightly.
+     - No bench measures it; no row judges it.
 
 Also noted in that review: the input pair's own n-well couples the shared substrate into the
 OTA's tail through about 110 fF, and no bench drives vss. Copies of the psr bench at tt with

@@ -4,9 +4,11 @@ rxfe is a fully differential DC-blocking front end for a receiver whose digital 
 shares its die and its 1.2 V supply. A bottom-plate double sample-and-hold (DSH) takes the
 continuous input on two hold capacitors in turn, and a switched-capacitor first-order
 high-pass section follows it. The output is always taken from a capacitor that the input
-has released, so both static through-paths have zero gain and the high-pass sees a true
-staircase. The figure that matters most is the spur at fs/2 - fin, which only the mismatch
-between the even and odd paths can make.
+has released, so both static through-paths have zero gain. The output moves once a clock,
+but it is not a perfect staircase: the drawn input switches couple a little of the input
+onto the held plate, so an input step moves the held output slightly within the hold. The
+figure that matters most is the spur at fs/2 - fin, which only the mismatch between the
+even and odd paths can make.
 
 Every analog block is a SPICE subcircuit written by hand on the kit's sg13_lv MOS devices,
 cap_cmim capacitors and rppd resistors, except the regular unit-capacitor arrays of dsh and

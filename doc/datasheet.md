@@ -4,9 +4,11 @@ rxfe is a fully differential DC-blocking receive front end in IHP SG13G2 for a t
 whose digital baseband shares its die and its 1.2 V supply. A bottom-plate double
 sample-and-hold takes the input on two 4 pF hold capacitors in turn, and a switched-capacitor
 first-order high-pass with a 110 kHz corner follows it. The output is always taken from a
-capacitor that the input has released, so neither path passes DC and the next stage sees a
-true staircase, one sample a clock at 10 MHz. The figure that matters most is the spur at
-fs/2 - fin, which only a mismatch between the two paths can make.
+capacitor that the input has released, so neither path passes DC. The output moves once a
+clock at 10 MHz, but it is not a perfect staircase: the drawn input switches couple a little
+of the input onto the held plate, so an input step moves the held output slightly within the
+hold. The figure that matters most is the spur at fs/2 - fin, which only a mismatch between
+the two paths can make.
 
 ```
             +-------------------- dsh --------------------+     +----------- hpnet + ota + cmfb -----------+

@@ -209,4 +209,6 @@ schematics.
   `ab_offset` row's 50 uV, with the input NMOS's release as its largest term
   (`doc/notes/dsh-ab-offset.md`, open in `signoff/pending`). In the chain the fs/2 line still
   holds 71.1 dBc or more in all 40 seeds at tt and ss_cold (`doc/seeds40.md`).
-- The real-number model reads 0.07 to 0.11 dB under the transistors at 1 MHz (`doc/model.md`).
+- The real-number model reads 0.029 to 0.047 dB under the transistors at 1.000 MHz over the
+  four corners, 0.033 dB at tt (run R, dsh extracted and the other blocks schematic;
+  `doc/model.md`).

@@ -35,4 +35,5 @@ Icarus fills and which compares with the string literals.
 Left as it is, inside the 0.2 dB row at every corner (`doc/model.md`). The hold capacitors'
 plate parasitics, which the netlist's capacitor list does not hold, are the likely cause: the
 track bench measures 4.36 pF across CH at tt against 4.00 pF drawn, and 9 % more CH raises
-the ideal gain at 1 MHz by about 0.09 dB.
+the ideal gain at 1 MHz by about 0.09 dB. The 0.07 to 0.11 dB is from before the OTA pair's own
+well and the across-plates switch; `doc/model.md` gives the present design's, from run R.
