@@ -63,6 +63,8 @@ transistors. No figure below comes from a fully drawn chain. Runs:
 - R: `.ci/run` in a fresh clone of a3faf3f with an empty HOME and nothing else running, whose
   `signoff run` on `signoff/dsh.toml` and `signoff/rxfe.toml` made every four-corner and
   seeded figure below (`doc/cpu.md` records its time).
+- S: `.ci/run` in a fresh clone of 8edacbd, which changes only documents after R;
+  it gives only the CPU time below (`doc/cpu.md`).
 - J: the 40 seeds at tt and ss_cold (`doc/seeds40.md`).
 
 ### Specification rows
@@ -111,8 +113,8 @@ three attempts (`doc/attempts/`), so `signoff run signoff/dsh.toml` ends in SIGN
 `signoff/rxfe.toml` ends in SIGNOFF PASS. Over 40 seeds at tt and ss_cold (run J) every
 figure holds its limit, its stretch row and the plan's targets in every seed: the spur 75.7
 dBc worst, the fs/2 line and SFDR with mismatch 71.1 dB worst, supply rejection 64.2 dB worst.
-The whole `.ci/run` takes 353 CPU minutes, over the plan's 200 (`ci_budget` in
-`signoff/pending`, `doc/cpu.md`).
+The whole `.ci/run` took 353 CPU minutes in run R and 304 in run S of the same design, over
+the plan's 200 (`ci_budget` in `signoff/pending`, `doc/cpu.md`).
 
 ## Commands
 

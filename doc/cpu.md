@@ -81,6 +81,20 @@ clkgen's 92 MOS are the largest group of the chain's devices; a clock that cheap
 devices in the chain or fewer time points a clock, a design change of its own that is not made
 in this revision, so the target stays open in `signoff/pending` (`ci_budget`).
 
+### The fresh-clone run of 8edacbd (run S)
+
+8edacbd changes only documents after run R, so its design is run R's. `.ci/run` in a fresh
+clone of 8edacbd, with an empty HOME, `../shared` beside it (as a link) and nothing else
+running on the 8-core machine, under `/usr/bin/time -v`: 43.6 minutes of wall time and 304.3
+CPU minutes (18,257 s user and 163 s system), exit status 0, SIGNOFF OPEN for dsh (the
+ab_offset row alone) and SIGNOFF PASS for rxfe. Its 20 tone runs read 1.80, 1.89, 1.75 and
+1.73 s a clock at tt, ss_cold, ss_hot and ff_hot (the mean of each corner's five runs'
+`Transient analysis time` over 256.6 clocks), 153.4 CPU minutes of transient analysis in all
+(run R's 176.6 tone minutes count the whole processes). The design is the same as run R's, so
+the 8 to 19 % fewer seconds a clock come from the machine or its load, not from the design;
+before-and-after figures of a design change are compared on one machine only. On 2 cores run
+S needs at least 152 minutes, over CI's 120, and it misses the 200 CPU-minute target by 104.
+
 ### Against the review's run
 
 The review's run (SR5) measured 316 CPU minutes with 129 for the 20 tone runs, 1.51 s a

@@ -166,6 +166,8 @@ as logic. `+rxfe_params=FILE` loads a corner's parameters, which the model bench
   `signoff run signoff/dsh.toml` (SIGNOFF OPEN, the ab_offset row alone, pending and out of
   reach) and `signoff run signoff/rxfe.toml` (SIGNOFF PASS, 33 of 33 rows, 3 of 3 faults), 49.1
   minutes and 353 CPU minutes on 8 cores (`doc/cpu.md`).
+- S: `.ci/run` in a fresh clone of 8edacbd, which changes only documents after R: the same
+  sign-off results, 43.6 minutes and 304 CPU minutes on 8 cores (`doc/cpu.md`).
 - J: `signoff sim signoff/rxfe.toml tone psr --corner tt,ss_cold --samples 40 -j 7`, the
   runs of `make seeds40` (`doc/seeds40.md`).
 - K: `signoff sim signoff/rxfe.toml bias clkgen --corner tt --samples 0`, and `make passband`
@@ -190,4 +192,5 @@ as logic. `+rxfe_params=FILE` loads a corner's parameters, which the model bench
 - Power by block comes from the block benches, not from a split of the chain's supply current.
 - The noise row is an estimate from .noise and kT/C, since ngspice has no periodic noise
   analysis; no transient noise was run.
-- The whole `.ci/run` takes 353 CPU minutes against the plan's 200 (`doc/cpu.md`).
+- The whole `.ci/run` took 353 CPU minutes in run R and 304 in run S of the same design,
+  against the plan's 200 (`doc/cpu.md`).
